@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read against the specification before design work started, and each finding below was taken into
+the architecture. Findings R1 to R9 came from the first reading of the plan, and C1 to C4 from a second reading
+of the plan and the specification. Both readings were done by hand calculation, and no circuit was simulated for
+them. The last column names the bench or test that covers each case now, or says that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 0.8 pF Miller capacitor gives 104 to 137 µV of hold noise at 105 °C, because the hold noise of a
+       two-stage Miller op-amp is (4/3)·kT·(1+gm3/gm1)/(β·Cc) and does not depend on the load. With kT/Cs the
+       total exceeds 120 µV.
+     - misses noise
+     - Cc of about 3 pF (at least 2.66 pF at the cap-low corner), first stage of 24 to 40 µA, GBW of 10 MHz or
+       more.
+     - noise bench at 105 °C on every corner, printing the sampled and hold parts
+   * - R2
+     - A strong-inversion input pair with its gates at 0.8 V leaves the tail without headroom at ss_cold.
+     - blocks the design
+     - lvt input pair in weak inversion, gm/Id of 18 or more, tail Vds of at least 0.1 V at ss_cold. The slew
+       target is dropped and the settling row judges the whole step.
+     - loop bench prints the tail Vds, settle bench at ss_cold
+   * - R3
+     - A trim unit copied from the tail moves the step from 0.65 mV at 27 °C to 0.82 mV at 105 °C, and
+       two's-complement coding toggles all five bits between 0 and −1.
+     - misses trim_step
+     - Sign-magnitude code. The unit comes from a replica of the input pair driven by a fixed fraction of vcm,
+       so the step tracks gm1.
+     - trim bench prints the largest adjacent-code step at every corner
+   * - R4
+     - S2 carries all the tracking current of Cs. At 10 kΩ and 0.1 V overdrive it saturates on the 0.8 V step
+       and adds about −42 dBc of HD2.
+     - misses settling and THD
+     - Ron(S2) of 1 kΩ or less at ss_cold with minimum length. The Ron tool counts 1 kΩ + Ron(S1) + Ron(S2).
+     - ``python3 -m ebesh.alpha``, thd and settle benches at ss_cold
+   * - R5
+     - In hold, x and inn have no DC path, so gmin rails the op-amp and .ac or .noise linearise a railed
+       amplifier.
+     - false pass
+     - 1 TΩ from vout to inn in the loop and noise benches only. Each bench prints the held output's distance
+       from its intended level and prints no margin or noise above 10 mV.
+     - rows loop_operating_point and noise_operating_point
+   * - R6
+     - At track start S1 carries the charging current of Cs. With 300 Ω at ss_cold it drops 115 mV, and a gate
+       boosted to vdd above vin stands 1.665 V above node a on a 1.6 V supply.
+     - misses gate_stress
+     - The boosted gate stays at most vdd − 200 mV above its source at every corner.
+     - stress bench, tone and 0.8 V steps with a 10 ps time step
+   * - R7
+     - S4 near threshold at 0.85 V and ss_cold reaches about 7 kΩ at W/L of 20, a pole that takes 6° from the
+       hold loop.
+     - degrades phase margin
+     - S4 and S5 are part of the phase-margin budget. S4 is 2.5 kΩ or less at 0.85 V and ss_cold.
+     - loop bench at every corner over held levels 0.4 to 1.2 V in 0.1 V steps
+   * - R8
+     - With sclk as the only clock, a synchronous reset release uses the first edges of the first frame, so a
+       code written right after reset is stored wrongly.
+     - misses logic_failures
+     - Asynchronous clear of the register. The bit counter clears while csn is high, and the register loads at
+       the csn rise that ends a full frame.
+     - not built yet (logic)
+   * - R9
+     - The trim bench makes 90 runs and dominates CI time.
+     - degrades CI time
+     - One ngspice session per header with alterparam and reset, transients from .ic of at most 3 µs, the step
+       from an operating-point sweep of all codes.
+     - per-bench times from the signoff report, in the README
+   * - C1
+     - The three core cells are extracted apart, so no extracted netlist holds the coupling from vin or the
+       clocks to x. 0.38 fF from vin to x already gives −72 dB of feedthrough with Cs at 1.5 pF.
+     - false pass on feedthrough
+     - Draw one core cell that holds the three blocks and their wiring, and simulate its extraction with
+       coupling capacitance.
+     - not built yet (layout), listed as pending
+   * - C2
+     - The trim register loads at the csn rise that also clears the bit counter, so late register bits can
+       miss the load. The flow treats sclk as the only clock and leaves the csn-clocked flops untimed.
+     - wrong production trim
+     - Hold the full-frame flag until the first sclk edge of the next frame, and declare csn as a clock in the
+       flow's constraints.
+     - not built yet (logic), listed as pending
+   * - C3
+     - A 5-bit frame has no read or write bit, so reading the code back ends a full frame and loads the bits that
+       were shifted in while reading.
+     - wrong production trim
+     - Start each frame with a read/write bit and load only after a full write frame. The logic bench checks
+       that a read leaves the code unchanged.
+     - not built yet (logic), listed as pending
+   * - C4
+     - In the loop bench the only DC path is 1 TΩ from vout to inn, so every held level settles at vcm and the
+       sweep repeats the 0.8 V case.
+     - false pass on phase_margin
+     - A DC source of the held level less vcm in series with the 1 TΩ resistor, and the operating-point check
+       made against the intended level.
+     - loop bench, row loop_operating_point

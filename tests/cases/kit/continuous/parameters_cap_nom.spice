@@ -1,0 +1,2 @@
+* area capacitance only, typical
+.param sw_cap_mim_ca = {2e-15+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)
