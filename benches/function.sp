@@ -23,6 +23,7 @@ vsignal source 0 pwl(0 {low}
 + {8.75*period} {low+6*rise} {8.75*period+1n} {low+7*rise})
 rsource source vin 1k
 
+.options reltol=1e-5
 .save v(vout)
 .tran 1n {11*period}
 

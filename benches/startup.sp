@@ -20,6 +20,7 @@ rclock clock_source clk 50
 vsignal source 0 pwl(0 0 {ramp} 1.0)
 rsource source vin 1k
 
+.options reltol=1e-5
 .save v(vout)
 .tran 1n {ramp+20*period}
 

@@ -12,7 +12,7 @@ vsignal source 0 sin({vcm} 0.4 {tone})
 rsource source vin 1k
 
 * two warm-up periods, then 64 samples held until 3 ns before each track
-.options reltol=1e-4
+.options reltol=1e-5
 .save v(vin) v(vout)
 .tran 1n 33u
 

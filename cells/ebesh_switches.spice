@@ -1,7 +1,7 @@
 .subckt ebesh_switches a x inn vout vcm p1 p1e p2 p2b vdd vss
 
 * S2 bottom-plate switch
-XMS2 x p1e vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ Ron 550 ohm at ss_cold with 0.1 V overdrive
+XMS2 x p1e vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ Ron 750 ohm at ss_cold, sized with S5 for the least pedestal shift
 
 * S3 park switch
 XMS3 inn p1 vout vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
@@ -11,7 +11,7 @@ XMS4n a p2 vout vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=1 ad=2.61 as=2.61 
 XMS4p a p2b vout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.1 kohm with MS4n at 0.85 V at ss_cold
 
 * S5 feedback switch
-XMS5 x p2 inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=14.2 nf=1 ad=4.118 as=4.118 pd=28.98 ps=28.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pedestal within 1.5 mV at tt, ss_cold and ff_hot
+XMS5 x p2 inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.7 nf=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ least pedestal shift from tt to ss_cold and ff_hot
 
 * wire loads
 Cw_x x vss 4f $ kept short, beside the array

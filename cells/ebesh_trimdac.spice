@@ -48,8 +48,8 @@ XR3 rtail vbt vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.2 nf=1 ad=0.928 as=0.928 p
 * replica load
 XR4 rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XR5 ra rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR6 ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=5 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ takes the difference at the XR4 density
-XR7 unit ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=5 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR6 ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ takes the difference
+XR7 unit ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.5x the difference, for the 45 uA tail
 
 * unit reference
 XU0 unit unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two units, so a sink unit is half the replica difference

@@ -147,7 +147,10 @@ def tone_ratio_db(times, output, input_, frequency, start, cycles, points_per_cy
 
     def tone(values):
         sampled = sample_at(times, values, instants)
-        return 2 * abs(np.sum(sampled * rotation)) / count, np.max(np.abs(sampled))
+        # the held output droops through leakage, and a ramp over whole cycles still leaves a residue at the tone
+        elapsed = instants - start
+        residue = sampled - np.polyval(np.polyfit(elapsed, sampled, 1), elapsed)
+        return 2 * abs(np.sum(residue * rotation)) / count, np.max(np.abs(sampled))
 
     reference, peak = tone(input_)
     # a rounding residue is no tone

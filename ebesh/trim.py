@@ -15,6 +15,8 @@ TYPICAL_TEMP = 27.0
 TYPICAL_VDD = 1.8
 AGREEMENT_V = 1e-6
 
+TOP = Path(__file__).resolve().parents[1] / "cells" / "ebesh_th.spice"
+
 PERIOD_NS = 500
 PERIODS = 4
 # read the held value 5 ns before the clock rises, ahead of the phase generator's delays
@@ -174,6 +176,7 @@ def bench_deck(header, netlist, held_codes=(), park=False):
         "* ebesh trim bench",
         f".include {header}",
         f".include {netlist}",
+        f".include {TOP}",
         "",
         ".param b0=0 b1=0 b2=0 b3=0 b4=0",
         "xdut vin vout vcm clk ibias t0 t1 t2 t3 t4 vdd vss ebesh_th",
@@ -192,7 +195,7 @@ def bench_deck(header, netlist, held_codes=(), park=False):
         "rclock clock clk 50",
         "",
         "* sar dac load",
-        "xcl vout vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1 mult=1 m=1",
+        "xcl vout vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1",
         "",
         "* trim code",
         *(f"vtrim{bit} t{bit} vss {{b{bit}*vdd}}" for bit in range(5)),
@@ -200,7 +203,7 @@ def bench_deck(header, netlist, held_codes=(), park=False):
         ".ic v(vout)={vcm} v(vin)={vcm}",
         ".save v(vout) v(vcm)",
         "",
-        "* the held value rests on floating charge, and the default reltol moves it by about 1.5 mV",
+        "* tight reltol, since the held value rests on floating charge that the default of 1e-3 moves by about 1.6 mV",
         ".options reltol=1e-5",
         "",
         ".control",
@@ -345,7 +348,7 @@ def procedure():
 def main():
     try:
         figures = procedure()
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"ebesh.trim: {error}", file=sys.stderr)
         return 1
     for name in ("offset_mv", "untrimmed_mv", "step_mv", "span_mv"):

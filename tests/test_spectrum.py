@@ -162,6 +162,12 @@ def test_tone_ratio_of_known_feedthrough():
     assert spectrum.tone_ratio_db(times, source, held, 968.75e3, 1e-6, 8) == pytest.approx(72.0, abs=0.05)
 
 
+def test_tone_ratio_ignores_a_drooping_hold():
+    times, held, source = tone_pair(-90.0)
+    drooping = held - 100.0 * times
+    assert spectrum.tone_ratio_db(times, drooping, source, 968.75e3, 1e-6, 8) == pytest.approx(-90.0, abs=0.1)
+
+
 def test_tone_ratio_rejects_bad_requests():
     times, held, source = tone_pair(-72.0)
     with pytest.raises(ValueError, match="outside"):

@@ -288,15 +288,16 @@ def test_read_output_needs_the_whole_sweep():
         trim.read_output(output(park=values), park=True)
 
 
-def environment(cases, folder, corner="tt", header="tt_sample.spice", netlist="standin_th.spice", temp="27", vdd="1.8"):
+def environment(cases, folder, corner="tt", header="tt_sample.spice", netlist="standin_th.spice", temp="27", vdd="1.8",
+                run_folder=True):
     init = folder / "init"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                      "set ngbehavior=hsa\n")
-    run = folder / "run"
-    run.mkdir(exist_ok=True)
+    if run_folder:
+        (folder / "run").mkdir(exist_ok=True)
     return dict(os.environ, SPICE_USERINIT_DIR=str(init), SIGNOFF_HEADER=str(cases / header),
-                SIGNOFF_NETLIST=str(cases / netlist), SIGNOFF_DIR=str(run), SIGNOFF_CORNER=corner,
+                SIGNOFF_NETLIST=str(cases / netlist), SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER=corner,
                 SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temp, SIGNOFF_VCM="0.8", SIGNOFF_IBIAS="1e-05", SIGNOFF_SEED="7")
 
 
@@ -319,6 +320,7 @@ def test_bench_fails_without_its_environment(cases, tmp_path, missing):
     ({"vdd": "1.6"}, "SIGNOFF_VDD"),
     ({"netlist": "absent.spice"}, "is missing"),
     ({"header": "absent.spice"}, "can't read the corner header"),
+    ({"run_folder": False}, "run"),
     ({"corner": "tt", "header": "ss_cold_sample.spice", "temp": "-40", "vdd": "1.6"}, "typical header differs"),
 ])
 def test_bench_fails_on_inconsistent_inputs(cases, tmp_path, change, reason):
