@@ -43,6 +43,12 @@ let worst = 180
 let worst_crossover = 0
 let worst_level = 0
 let op_error = 0
+
+* tail headroom of the hold copy, both inputs near vcm
+op
+let tail_vds = v(xhv.xamp.tail)
+print tail_vds
+
 foreach held 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
   alterparam level = $held
   reset

@@ -97,7 +97,7 @@ def flatten(subcircuits, instances, prefix="", mapping=None):
     return devices
 
 
-def stress_deck(template, header, netlist, devices):
+def stress_deck(template, header, netlist, devices, parameters):
     """The template with the models and cells, every gate, drain and source node saved, and a stress line per MOS."""
     body = []
     for line in Path(template).read_text().split("\n")[1:]:
@@ -108,8 +108,10 @@ def stress_deck(template, header, netlist, devices):
             body.append(line)
     nodes = sorted({node for _, drain, gate, source in devices for node in (drain, gate, source)} - {"0"})
     lines = [f"* {Path(template).name} with stress probes", f".include {header}", f".include {netlist}", *body]
+    # the last .param wins, and the template holds defaults for running it by hand
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
     lines += [".save " + " ".join(f"v({node})" for node in nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
-    lines += [".control", "run"]
+    lines += [".control", "run", "let supply = vecmax(v(vdd))", "echo supply $&supply"]
     for index, (path, drain, gate, source) in enumerate(devices):
         lines.append(f"let stress{index} = max(vecmax(abs({probe(gate)}-{probe(source)})), vecmax(abs({probe(gate)}-{probe(drain)})))")
         lines.append(f"echo stress $&stress{index} {path}")
@@ -119,6 +121,16 @@ def stress_deck(template, header, netlist, devices):
 
 def probe(node):
     return "0" if node == "0" else f"v({node})"
+
+
+def read_supply(text):
+    match = re.search(r"(?m)^supply (\S+)$", text)
+    if not match:
+        raise ValueError("the run printed no supply level")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise ValueError(f"unreadable supply line: {match[0]!r}") from None
 
 
 def read_stress(text, devices):
@@ -160,16 +172,20 @@ def main(argv=None):
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder, vdd = Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD"))
+        parameters = {"vdd": vdd, "vcm": environment("SIGNOFF_VCM"), "ibias": environment("SIGNOFF_IBIAS")}
         subcircuits, top = read_netlist(args.template)
         cells, _ = read_netlist(netlist)
         devices = flatten(cells | subcircuits, top)
         deck = folder / "stress.sp"
-        deck.write_text(stress_deck(args.template, header, netlist, devices))
+        deck.write_text(stress_deck(args.template, header, netlist, devices, parameters))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         (folder / "stress.log").write_text(done.stdout + done.stderr)
         errors = [line for line in done.stdout.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
         if done.returncode or errors:
             raise ValueError(f"ngspice failed: {(errors or [f'exit code {done.returncode}'])[0]}")
+        supply = read_supply(done.stdout)
+        if abs(supply - vdd) > 1e-6 * vdd:
+            raise ValueError(f"the run held vdd at {supply:.6g} V, not the corner's {vdd:g} V")
         margin, device = gate_margin(read_stress(done.stdout, devices), vdd)
     except ValueError as error:
         print(f"stress: {error}", file=sys.stderr)

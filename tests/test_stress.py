@@ -59,13 +59,22 @@ def test_missing_include_fails(tmp_path):
 
 def test_deck_saves_every_terminal_and_probes_every_device(netlist, tmp_path):
     devices = stress.flatten(*stress.read_netlist(netlist))
-    text = stress.stress_deck(netlist, "/models/header.spice", tmp_path / "cells.spice", devices)
+    text = stress.stress_deck(netlist, "/models/header.spice", tmp_path / "cells.spice", devices, {"vdd": 1.6})
     assert ".include /models/header.spice" in text
     for node in ("v(xdut.link)", "v(xdut.xone.mid)", "v(out)", "v(in)", "v(vdd)"):
         assert node in text
     assert "v(0)" not in text
     assert text.count("echo stress") == 6
     assert "vecmax(abs(v(in)-0))" in text
+    assert text.index(".param vdd=1.6") > text.index(".tran")
+
+
+def test_supply_line_is_read_or_fails():
+    assert stress.read_supply("note\nsupply 1.6\n") == pytest.approx(1.6)
+    with pytest.raises(ValueError, match="no supply"):
+        stress.read_supply("stress 1.5 xa\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        stress.read_supply("supply 1.6.0\n")
 
 
 def test_margin_takes_the_largest_stress_in_either_order():
