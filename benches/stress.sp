@@ -6,7 +6,8 @@ EBESH stress: gate-to-channel voltage of every MOS during the 0.8 V steps and th
 .include fixture.spice
 
 xdut vin vout vcm clk ibias vss vss vss vss vss vdd vss ebesh_th
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+* the clock starts high, so the operating point is the track state, in which x and inn have a DC path
+vclock clock_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 rclock clock_source clk 50
 
 * steps of 0.8 V up and down, mid-hold, for four periods, then the tone from vcm

@@ -45,11 +45,15 @@ XR1 ra vcm rtail vss sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=4 ad=2.32 as=2.32 p
 XR2 rb tap rtail vss sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XR3 rtail vbt vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of the vbt diode
 
-* replica load
-XR4 rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR5 ra rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR6 ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ takes the difference
-XR7 unit ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.5x the difference, for the 45 uA tail
+* replica load, each device two in series, since the lvt pmos mismatch of the replica mirrors set the step's spread
+XR4a rb rb mr4 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR4b mr4 rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR5a ra rb mr5 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR5b mr5 rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR6a ra ra mr6 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ takes the difference
+XR6b mr6 ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR7a unit ra mr7 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.5x the difference, for the 45 uA tail
+XR7b mr7 ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 * unit reference
 XU0 unit unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two units, so a sink unit is half the replica difference
@@ -86,9 +90,18 @@ XE3 steer3 trim3 sink3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.2
 XP3 trimp positive steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XN3 trimn trim4 steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* sign inverter
-XI1 positive trim4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XI2 positive trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+* sign inverter on an inner rail
+* positive stays 70 mV under vdd, because trimp moving under XP0 to XP3 kicks it, and a kick at vdd overstresses XI1 and XI2
+XF1 vdd inner vss sky130_fd_pr__res_high_po W=0.35 L=9.5 mult=1 m=1 $ 10 kohm
+XF2 inner fall1 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1 $ 250 kohm in five, about 7 uA
+XF3 fall1 fall2 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
+XF4 fall2 fall3 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
+XF5 fall3 fall4 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
+XF6 fall4 vss vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
+XC2 inner vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 mult=1 m=1 $ 0.46 pF holds the rail through a sign change
+XI1 positive trim4 inner vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ holds positive against the channels of XP0 to XP3
+XI2 positive trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XC1 positive vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 mult=1 m=1 $ 0.13 pF, holds positive against trimp coupling through XP0 to XP3
 
 * wire loads
 cw_vcm vcm vss 5f
@@ -132,6 +145,10 @@ cw_div36 div36 vss 0.5f
 cw_rtail rtail vss 2f
 cw_ra ra vss 2f
 cw_rb rb vss 2f
+cw_mr4 mr4 vss 0.5f
+cw_mr5 mr5 vss 0.5f
+cw_mr6 mr6 vss 0.5f
+cw_mr7 mr7 vss 0.5f
 cw_unit unit vss 3f
 cw_vbt vbt vss 3f
 cw_sink0 sink0 vss 1f
@@ -143,6 +160,11 @@ cw_steer1 steer1 vss 1f
 cw_steer2 steer2 vss 1f
 cw_steer3 steer3 vss 1f
 cw_positive positive vss 2f
+cw_inner inner vss 2f
+cw_fall1 fall1 vss 0.5f
+cw_fall2 fall2 vss 0.5f
+cw_fall3 fall3 vss 0.5f
+cw_fall4 fall4 vss 0.5f
 cw_trimp trimp vss 5f $ to the op-amp
 cw_trimn trimn vss 5f $ to the op-amp
 

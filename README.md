@@ -98,6 +98,18 @@ operating-point sweep of all 31 codes with the op-amp parked as a follower. The 
 sessions, one for the two probe codes and one for the check of the picked code and its neighbours, because a batch
 session can't take a code back from a result computed after it.
 
+## Parts not built yet
+
+The drawn core will be one cell that holds ebesh_bootsw, ebesh_switches, ebesh_capsamp and the wiring between them,
+so that its extraction contains the coupling from vin and the clock lines to x. With Cs at 1.5 pF, 0.38 fF from vin
+to x already gives −72 dB of hold-mode feedthrough, and only an extraction of the whole core can show it.
+
+The trim register ebesh_ctrl will start each serial frame with a read/write bit and load the register only after a
+full write frame, so that reading the code back leaves it unchanged. The register is cleared asynchronously by
+reset. The flag that marks a full frame is kept until the first sclk edge of the next frame instead of being
+cleared by the csn rise that loads the register, and csn is declared as a clock in the flow's constraints, so that
+the load is timed.
+
 ## Open items
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason. CI prints it.
