@@ -5,11 +5,12 @@ EBESH startup: supply, bias and clock start together
 .csparam period=500n ramp=100n
 .include ../cells/ebesh_th.spice
 
-* supply and reference ramp up together
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+* supply and reference ramp up together, after 1 ns at zero
+* a ramp from t = 0 stopped the transient at 10 ps at ff_hot on a timestep too small
+vsupply vdd 0 pwl(0 0 1n 0 {ramp} {vdd})
 vground vss 0 0
-vreference vcm 0 pwl(0 0 {ramp} {vcm})
-ireference vdd ibias pwl(0 0 {ramp} {ibias})
+vreference vcm 0 pwl(0 0 1n 0 {ramp} {vcm})
+ireference vdd ibias pwl(0 0 1n 0 {ramp} {ibias})
 xload vout vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1
 
 xdut vin vout vcm clk ibias vss vss vss vss vss vdd vss ebesh_th

@@ -46,8 +46,9 @@ them. The last column names the bench or test that covers each case now, or says
      - In hold, x and inn have no DC path, so gmin rails the op-amp and .ac or .noise linearise a railed
        amplifier.
      - false pass
-     - 1 TΩ from vout to inn in the loop and noise benches only. Each bench prints the held output's distance
-       from its intended level and prints no margin or noise above 10 mV.
+     - A DC path from vout to inn in the loop and noise benches only, a noiseless 10 MΩ, because 1 TΩ lost to
+       the junctions' gmin and still railed the op-amp. Each bench prints the held output's distance from its
+       intended level and prints no margin or noise above 10 mV.
      - rows loop_operating_point and noise_operating_point
    * - R6
      - At track start S1 carries the charging current of Cs. With 300 Ω at ss_cold it drops 115 mV, and a gate
@@ -96,9 +97,9 @@ them. The last column names the bench or test that covers each case now, or says
        that a read leaves the code unchanged.
      - not built yet (logic), listed as pending
    * - C4
-     - In the loop bench the only DC path is 1 TΩ from vout to inn, so every held level settles at vcm and the
+     - In the loop bench the only DC path runs from vout to inn, so every held level settles at vcm and the
        sweep repeats the 0.8 V case.
      - false pass on phase_margin
-     - A DC source of the held level less vcm in series with the 1 TΩ resistor, and the operating-point check
-       made against the intended level.
+     - A DC source of the held level less vcm in series with the DC path, and the operating-point check made
+       against the intended level.
      - loop bench, row loop_operating_point
