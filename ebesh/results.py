@@ -74,10 +74,13 @@ def table(rows, values, kinds):
         found = values.get(row["name"], {})
         cells, missed = [], False
         for corner in CORNERS:
-            if corner in found:
+            if corner in found and ("min" in row or "max" in row):
                 value = worst(row, found[corner])
                 missed |= not met(row, value)
                 cells.append(f"{value:.4g}")
+            elif corner in found:
+                least, greatest = min(found[corner]), max(found[corner])
+                cells.append(f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}")
             else:
                 cells.append("")
         if not found:

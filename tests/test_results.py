@@ -58,6 +58,7 @@ def test_table_marks_a_miss_and_a_row_not_run(files):
     assert "-60.5" in thd and "missed (schematic)" in thd
     assert "| phase_margin | ≥ 60 | deg | 74.5 |  | 68.1 | met (schematic) |" in text
     assert "| park | ≥ 45 |" in text and "not run" in text
+    assert "| gain_error | reported | % | -0.02 | 0.01 |  | reported (schematic) |" in text
 
 
 def test_garbled_values_fail(files):
