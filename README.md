@@ -71,6 +71,11 @@ mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its 
 yet judged on the extracted core, as the specification asks, because the core is not drawn. The rows of the model,
 the logic and its flow have no bench yet, and they stand in signoff/pending.
 
+The feedthrough and supply rows hold at one corner each. At the other corners the same benches gave a feedthrough
+of −167.9 dB at tt and −158.8 dB at ss_cold, and a supply current of 264.5 µA at ss_cold and 310.1 µA at ff_hot
+(`signoff sim` on commit 2030a3c, whose cells and benches are those of the run above, schematic). The feedthrough
+figures hold S1 alone. The coupling of the wiring from vin to x is in no netlist until the core is drawn.
+
 ![held output](doc/held_output.png)
 
 ![spectrum of the held samples](doc/held_spectrum.png)
