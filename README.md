@@ -80,11 +80,10 @@ figures hold S1 alone. The coupling of the wiring from vin to x is in no netlist
 
 ![spectrum of the held samples](doc/held_spectrum.png)
 
-Both plots come from the thd bench at tt in the same run and were drawn by `python3 -m ebesh.plots`. The input
-shows the charge that the bootstrap and Cs draw through the 1 kΩ source at each track start, which settles within
-about 10 ns of the 245 ns track phase. vout rests at vcm in track, where the op-amp is parked, and holds the
-sample in hold. At ss_cold the THD is −78.9 dBc (doc/held_spectrum_ss_cold.png), where HD2 from the input switch
-dominates.
+Both plots come from the thd bench at tt in the same run and were drawn by `python3 -m ebesh.plots`. The spikes
+on vin are the charge that the bootstrap and Cs draw through the 1 kΩ source at each track start, and they are
+short against the 245 ns track phase. vout rests at vcm in track, where the op-amp is parked, and carries the
+sample in hold. At ss_cold the THD is −78.9 dBc with HD2 at −79.1 dBc (doc/held_spectrum_ss_cold.png).
 
 ## Where the design departs from its plan
 
@@ -97,7 +96,7 @@ and the hold loop crosses over at 6.4 to 7.1 MHz.
 The phase logic and the control of the bootstrap run between inner rails about 65 mV inside the supply, made by
 res_high_po dividers with MIM decoupling, and the sign inverter of the trim DAC runs from an inner rail 75 mV under
 vdd. A CMOS gate whose output rests at a rail is pushed past it whenever its input moves, and that overshoot put
-up to 60 mV more than vdd across logic devices. The dividers draw about 40 µA, so the supply current at tt is
+up to 63 mV more than vdd across logic devices. The dividers draw about 40 µA, so the supply current at tt is
 289 µA against the plan's 185 µA.
 
 S2 closes only after S1 at track start, and a 0.13 pF MIM capacitor on x keeps x within the supply while it
@@ -159,7 +158,7 @@ signoff/pending and the run time of each bench.
 
 ## Testbenches
 
-Each bench is a plain ngspice deck in benches/ or a command of ebesh/, run by signoff at tt, ss_cold and ff_hot.
+Each bench is a plain ngspice deck in benches/ or a command of ebesh/, run by signoff at the corners of its rows.
 A deck runs as it is with `signoff sim signoff/ebesh.toml BENCH --corner tt`. The times are the sums of the runs in
 the CI run on 8 cores, from the run folders of that run (`python3 -m ebesh.times`), and the whole `signoff run`
 took 13 minutes, 777 s of it in the specification check.
@@ -191,8 +190,8 @@ measures the held offset at codes −8 and +8 at 27 °C and 1.8 V, solves offset
 code nearest zero, and checks that no neighbouring code gives a smaller offset. The bench then measures the trimmed
 and untrimmed offset at the corner with the same mismatch draw, and the largest step between adjacent codes from an
 operating-point sweep of all 31 codes with the op-amp parked as a follower. The typical header runs in two ngspice
-sessions, one for the two probe codes and one for the check of the picked code and its neighbours, because a batch
-session can't take a code back from a result computed after it.
+sessions, one for the two probe codes and one for the check of the picked code and its neighbours, because the
+code is picked from the first session's results.
 
 ## Parts not built yet
 
