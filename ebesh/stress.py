@@ -11,6 +11,7 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.I)
 KIT = re.compile(r"sky130_fd_pr__\w+$", re.I)
 GROUND = {"0", "gnd"}
 KIT_FILE = re.compile(r"/libs\.tech/|/sky130_fd_pr/")
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error")
 
 
 def logical_lines(text):
@@ -180,7 +181,7 @@ def main(argv=None):
         deck.write_text(stress_deck(args.template, header, netlist, devices, parameters))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         (folder / "stress.log").write_text(done.stdout + done.stderr)
-        errors = [line for line in done.stdout.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
+        errors = [line for line in (done.stdout + done.stderr).split("\n") if FAILURE.search(line)]
         if done.returncode or errors:
             raise ValueError(f"ngspice failed: {(errors or [f'exit code {done.returncode}'])[0]}")
         supply = read_supply(done.stdout)

@@ -105,3 +105,10 @@ def test_no_devices_fails():
 def test_main_fails_without_header(monkeypatch, netlist):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert stress.main([str(netlist)]) == 1
+
+
+def test_failure_lines_are_recognised():
+    for line in ("Error: unknown subckt", "doAnalyses: TRAN:  Timestep too small; time = 1e-11",
+                 "run simulation(s) aborted", "  fatal: no memory"):
+        assert stress.FAILURE.search(line)
+    assert not stress.FAILURE.search("stress 1.74 xdut.xclock.xmp2bn")
