@@ -16,6 +16,7 @@ TYPICAL_VDD = 1.8
 AGREEMENT_V = 1e-6
 
 TOP = Path(__file__).resolve().parents[1] / "cells" / "ebesh_th.spice"
+FIXTURE = Path(__file__).resolve().parents[1] / "benches" / "fixture.spice"
 
 PERIOD_NS = 500
 PERIODS = 4
@@ -181,11 +182,8 @@ def bench_deck(header, netlist, held_codes=(), park=False):
         ".param b0=0 b1=0 b2=0 b3=0 b4=0",
         "xdut vin vout vcm clk ibias t0 t1 t2 t3 t4 vdd vss ebesh_th",
         "",
-        "* supplies, reference and bias",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vcommon vcm vss {vcm}",
-        "iref vdd ibias {ibias}",
+        "* supplies, reference, bias and the sar dac load of every bench",
+        f".include {FIXTURE}",
         "",
         "* input shorted to vcm through the source impedance",
         "rsource vcm vin 1k",
@@ -193,9 +191,6 @@ def bench_deck(header, netlist, held_codes=(), park=False):
         "* clock, track first",
         "vclock clock vss PULSE({vdd} 0 250n 1n 1n 249n 500n)",
         "rclock clock clk 50",
-        "",
-        "* sar dac load",
-        "xcl vout vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1",
         "",
         "* trim code",
         *(f"vtrim{bit} t{bit} vss {{b{bit}*vdd}}" for bit in range(5)),

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -335,8 +334,6 @@ def figures(text):
 
 
 @pytest.mark.ngspice
-@pytest.mark.skipif(shutil.which("ngspice") is None or not Path("/opt/pdk/sky130A").is_dir(),
-                    reason="needs ngspice and the sky130A kit")
 @pytest.mark.parametrize("case", ["tt", "ss_cold_dnl", "broken"])
 def test_bench_on_a_behavioural_stand_in(cases, tmp_path, case):
     # stand-in: held offset 2.7 mV + 0.7 mV per code, parked 0.4 mV lower
