@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG = signoff/ebesh.toml
 DEMO = build/demo
+CROSSINGS = slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+CROSSING_BENCHES = function settle thd feedthrough loop noise supply startup stress
 
-.PHONY: deps test demo signoff ron clean
+.PHONY: deps test demo signoff ron crossings clean
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -18,6 +20,11 @@ demo: deps
 
 signoff:
 	signoff run $(CONFIG)
+
+crossings: deps
+	signoff sim crossings/ebesh_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	$(PYTHON) -m ebesh.results build/crossings/spec/values.csv --config crossings/ebesh_crossings.toml --corners $(CROSSINGS) --ran > build/crossings/table.md
+	cat build/crossings/table.md
 
 ron:
 	$(PYTHON) -m ebesh.alpha

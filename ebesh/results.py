@@ -25,7 +25,7 @@ def read_rows(configuration):
     return rows
 
 
-def read_values(path):
+def read_values(path, corners=CORNERS):
     """{row: {corner: [values]}} and {row: netlist kinds} from signoff's values.csv."""
     values, kinds = {}, {}
     try:
@@ -43,8 +43,8 @@ def read_values(path):
         if not math.isfinite(value):
             raise ValueError(f"{path} line {number}: value is not finite")
         corner = (line["where"] or "").split()[0] if line["where"] else ""
-        if corner not in CORNERS:
-            raise ValueError(f"{path} line {number}: corner {line['where']!r} is none of {', '.join(CORNERS)}")
+        if corner not in corners:
+            raise ValueError(f"{path} line {number}: corner {line['where']!r} is none of {', '.join(corners)}")
         values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
         kinds.setdefault(line["row"], set()).add(line["netlist"])
     return values, kinds
@@ -68,12 +68,12 @@ def limit(row):
     return " and ".join(parts) or "reported"
 
 
-def table(rows, values, kinds):
-    lines = ["| row | limit | unit | tt | ss_cold | ff_hot | status |", "|---|---|---|---|---|---|---|"]
+def table(rows, values, kinds, corners=CORNERS):
+    lines = ["| row | limit | unit | " + " | ".join(corners) + " | status |", "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
         found = values.get(row["name"], {})
         cells, missed = [], False
-        for corner in CORNERS:
+        for corner in corners:
             if corner in found and ("min" in row or "max" in row):
                 value = worst(row, found[corner])
                 missed |= not met(row, value)
@@ -99,14 +99,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ebesh.results")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", default="signoff/ebesh.toml")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="columns of the table, with commas between them")
+    parser.add_argument("--ran", action="store_true", help="only the rows that have a figure")
     args = parser.parse_args(argv)
+    corners = tuple(name for name in args.corners.split(",") if name)
     try:
         rows = read_rows(args.config)
-        values, kinds = read_values(args.values)
+        values, kinds = read_values(args.values, corners)
     except ValueError as error:
         print(f"ebesh.results: {error}", file=sys.stderr)
         return 1
-    print(table(rows, values, kinds))
+    if args.ran:
+        rows = [row for row in rows if row["name"] in values]
+    print(table(rows, values, kinds, corners))
     return 0
 
 

@@ -77,3 +77,20 @@ def test_missing_files_fail(files):
     with pytest.raises(ValueError, match="can't read"):
         results.read_values("absent.csv")
     assert results.main(["absent.csv", "--config", "config.toml"]) == 1
+
+
+def test_other_corners_make_the_columns(files):
+    renamed = VALUES.replace(",tt,", ",fast_hot_low,").replace(",ss_cold,", ",slow_cold_high,").replace(",ff_hot,", ",slow_cold_high,")
+    (files / "values.csv").write_text(renamed)
+    corners = ("slow_cold_high", "fast_hot_low")
+    text = results.table(results.read_rows("config.toml"), *results.read_values("values.csv", corners), corners)
+    assert text.splitlines()[0] == "| row | limit | unit | slow_cold_high | fast_hot_low | status |"
+    assert "| thd | ≤ -66 | dBc | -60.5 | -90.2 | missed (schematic) |" in text
+    with pytest.raises(ValueError, match="corner"):
+        results.read_values("values.csv")
+
+
+def test_ran_keeps_only_rows_with_figures(files, capsys):
+    assert results.main(["values.csv", "--config", "config.toml", "--ran"]) == 0
+    text = capsys.readouterr().out
+    assert "| thd |" in text and "| park |" not in text
