@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIG = signoff/ebesh.toml
 DEMO = build/demo
+LAYOUT = build/layout
 CROSSINGS = slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 CROSSING_BENCHES = function settle thd feedthrough loop noise supply startup stress
 
-.PHONY: deps test demo signoff ron crossings clean
+.PHONY: deps test demo signoff ron crossings layout layout-png clean
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -28,6 +29,12 @@ crossings: deps
 
 ron:
 	$(PYTHON) -m ebesh.alpha
+
+layout:
+	$(PYTHON) layout/core.py $(LAYOUT)/ebesh_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/render.py -rd gds=$(LAYOUT)/ebesh_core.gds -rd png=doc/ebesh_core.png
 
 clean:
 	rm -rf build

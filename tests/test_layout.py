@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import core  # noqa: E402
+import devices  # noqa: E402
+
+
+def region(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.find_layer(*devices.LAYERS[layer]))).merged()
+
+
+def test_cuts_are_centred_and_counted():
+    # 2 um of diffusion holds six contacts at 0.34 um pitch, 0.065 um from each end
+    cuts = devices.cut_row(0.0, 2.0, 0.17, 0.34, 0.04)
+    assert len(cuts) == 6
+    assert cuts[0] == pytest.approx(0.065)
+    assert cuts[-1] + 0.17 == pytest.approx(2.0 - 0.065)
+
+
+def test_cuts_keep_their_pitch_after_snapping():
+    cuts = devices.cut_row(0.0, 1.0, 0.17, 0.36, 0.0)
+    assert [round(b - a, 3) for a, b in zip(cuts, cuts[1:])] == [0.36] * (len(cuts) - 1)
+    assert cuts[0] >= 0.0
+
+
+def test_cut_without_room_fails():
+    with pytest.raises(ValueError, match="no room"):
+        devices.cut_row(0.0, 0.2, 0.17, 0.34, 0.04)
+
+
+def test_box_takes_corners_in_either_order():
+    assert devices.box(1.0, 2.0, 0.5, 0.25) == devices.box(0.5, 0.25, 1.0, 2.0)
+    assert devices.box(0.5, 0.25, 1.0, 2.0).width() == pytest.approx(0.5)
+
+
+def test_two_finger_gate_area():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    canvas = devices.Canvas(layout, cell)
+    shapes = devices.mos(canvas, 0.0, 0.0, "nfet_01v8", 2.0, 0.15, fingers=2)
+    gate = region(layout, cell, "poly") & region(layout, cell, "diff")
+    # two fingers of 2 um by 0.15 um, source strips outside and one drain between them
+    assert gate.count() == 2
+    assert gate.area() * layout.dbu ** 2 == pytest.approx(0.6)
+    assert len(shapes["sources"]) == 2 and len(shapes["drains"]) == 1
+
+
+def test_router_refuses_a_net_without_track():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas = devices.Canvas(layout, layout.create_cell("probe"))
+    router = core.Router(canvas, ["vss", "a"], -2.0, -0.8)
+    with pytest.raises(KeyError, match="nosuchnet"):
+        router.pin("nosuchnet", 0.0, 0.0, "met1")
+
+
+def test_core_holds_every_device_and_port(tmp_path):
+    path = tmp_path / "ebesh_core.gds"
+    core.build(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    assert cell.name == "ebesh_core"
+
+    # 9 MIM of the bootstrap and the 6 x 4 array
+    assert region(layout, cell, "capm").count() == 9 + 24
+
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    fingers = sum(core.FINGERS.get(row[0], 1) for row in core.TRANSISTORS)
+    assert gates.count() == fingers
+    drawn = sum(row[6] * row[7] for row in core.TRANSISTORS)
+    assert gates.area() * layout.dbu ** 2 == pytest.approx(drawn, rel=1e-3)
+
+    labels = layout.layer(*devices.LABELS["met2"])
+    texts = {shape.text_string for shape in cell.shapes(labels).each() if shape.is_text()}
+    assert texts == set(core.PORTS)
+
+
+def test_row_missing_a_device_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(core, "ROW", [item for item in core.ROW if item != "MS3"])
+    with pytest.raises(ValueError, match="MS3"):
+        core.build(str(tmp_path / "ebesh_core.gds"))
