@@ -1,16 +1,17 @@
-EBESH startup: supply, bias and clock start together
+EBESH startup: supply, references and clock ramp up from zero
 
 .param vdd=1.8 vcm=0.8 ibias=10u
 .param period=500n ramp=100n
 .csparam period=500n ramp=100n
 .include ../cells/ebesh_th.spice
 
-* supply and reference ramp up together, after 1 ns at zero
-* a ramp from t = 0 stopped the transient at 10 ps at ff_hot on a timestep too small
+* supply ramp after 1 ns at zero, and vcm and the reference current 9 ns behind it
+* The references are made from the supply, so they can't lead it. Started together with the supply,
+* vcm stopped the transient on a timestep too small while every node was within microvolts of zero.
 vsupply vdd 0 pwl(0 0 1n 0 {ramp} {vdd})
 vground vss 0 0
-vreference vcm 0 pwl(0 0 1n 0 {ramp} {vcm})
-ireference vdd ibias pwl(0 0 1n 0 {ramp} {ibias})
+vreference vcm 0 pwl(0 0 10n 0 {ramp} {vcm})
+ireference vdd ibias pwl(0 0 10n 0 {ramp} {ibias})
 xload vout vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1
 
 xdut vin vout vcm clk ibias vss vss vss vss vss vdd vss ebesh_th

@@ -1,22 +1,17 @@
 .subckt ebesh_switches a x inn vout vcm p1 p1e p2 p2b vdd vss
 
 * S2 bottom-plate switch
-XMS2 x p1e vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ Ron 750 ohm at ss_cold, sized with S5 for the least pedestal shift
+XMS2 x p1e vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 nrd=0.006364 nrs=0.006364 sa=0 sb=0 sd=0 mult=1 m=1 $ Ron 750 ohm at ss_cold, sized with S5 for the least pedestal shift
 
 * S3 park switch
-XMS3 inn p1 vout vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMS3 inn p1 vout vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 
 * S4 flip switch
-XMS4n a p2 vout vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ W/L 60
-XMS4p a p2b vout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.1 kohm with MS4n at 0.85 V at ss_cold
+XMS4n a p2 vout vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.01556 nrs=0.01556 sa=0 sb=0 sd=0 mult=1 m=1 $ W/L 60
+XMS4p a p2b vout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.01167 nrs=0.01167 sa=0 sb=0 sd=0 mult=1 m=1 $ 2.1 kohm with MS4n at 0.85 V at ss_cold
 
 * S5 feedback switch
-XMS5 x p2 inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.7 nf=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ least pedestal shift from tt to ss_cold and ff_hot
-
-* plate load
-* x floats for a few ns at track start until S2 closes and follows a, so a 0.8 V step up would lift
-* it to vcm + 0.8 V. The load keeps it below the 1.6 V supply.
-XCx x vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 mult=1 m=1 $ about 0.09 of Cs
+XMS5 x p2 inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.7 nf=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0.01818 nrs=0.01818 sa=0 sb=0 sd=0 mult=1 m=1 $ least pedestal shift from tt to ss_cold and ff_hot
 
 * wire loads
 Cw_x x vss 4f $ kept short, beside the array

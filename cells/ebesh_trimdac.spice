@@ -1,7 +1,7 @@
 .subckt ebesh_trimdac trim0 trim1 trim2 trim3 trim4 trimp trimn vcm vbt vdd vss
 
 * vcm divider
-XD0 vcm tap vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1 $ tap at vcm/38
+XD0 vcm tap vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1 $ tap at vcm/44
 XD1 tap div1 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
 XD2 div1 div2 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
 XD3 div2 div3 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
@@ -38,57 +38,63 @@ XD33 div32 div33 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
 XD34 div33 div34 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
 XD35 div34 div35 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
 XD36 div35 div36 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
-XD37 div36 vss vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD37 div36 div37 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD38 div37 div38 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD39 div38 div39 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD40 div39 div40 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD41 div40 div41 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD42 div41 div42 vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
+XD43 div42 vss vss sky130_fd_pr__res_high_po W=0.35 L=10 mult=1 m=1
 
 * replica pair
-XR1 ra vcm rtail vss sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ input pair density, long for matching
-XR2 rb tap rtail vss sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR3 rtail vbt vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of the vbt diode
+XR1 ra vcm rtail vss sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.004375 nrs=0.004375 sa=0 sb=0 sd=0 mult=1 m=1 $ input pair density, long for matching
+XR2 rb tap rtail vss sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.004375 nrs=0.004375 sa=0 sb=0 sd=0 mult=1 m=1
+XR3 rtail vbt vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.04375 nrs=0.04375 sa=0 sb=0 sd=0 mult=1 m=1 $ copy of the vbt diode
 
 * replica load, each device two in series, since the lvt pmos mismatch of the replica mirrors set the step's spread
-XR4a rb rb mr4 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR4b mr4 rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR5a ra rb mr5 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR5b mr5 rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR6a ra ra mr6 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ takes the difference
-XR6b mr6 ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XR7a unit ra mr7 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.5x the difference, for the 45 uA tail
-XR7b mr7 ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XR4a rb rb mr4 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0 mult=1 m=1
+XR4b mr4 rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0 mult=1 m=1
+XR5a ra rb mr5 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0 mult=1 m=1
+XR5b mr5 rb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.0175 nrs=0.0175 sa=0 sb=0 sd=0 mult=1 m=1
+XR6a ra ra mr6 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 mult=1 m=1 $ takes the difference
+XR6b mr6 ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 mult=1 m=1
+XR7a unit ra mr7 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.02333 nrs=0.02333 sa=0 sb=0 sd=0 mult=1 m=1 $ 1.5x the difference, for the 45 uA tail
+XR7b mr7 ra vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=6 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.02333 nrs=0.02333 sa=0 sb=0 sd=0 mult=1 m=1
 
 * unit reference
-XU0 unit unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two units, so a sink unit is half the replica difference
-XU1 unit unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XU0 unit unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1 $ two units, so a sink unit is half the replica difference
+XU1 unit unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 
 * weighted sinks
-XS0_0 sink0 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS1_0 sink1 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS1_1 sink1 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS2_0 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS2_1 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS2_2 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS2_3 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_0 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_1 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_2 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_3 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_4 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_5 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_6 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XS3_7 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XS0_0 sink0 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS1_0 sink1 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS1_1 sink1 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS2_0 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS2_1 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS2_2 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS2_3 sink2 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_0 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_1 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_2 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_3 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_4 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_5 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_6 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XS3_7 sink3 unit vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 
 * steering
-XE0 steer0 trim0 sink0 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XP0 trimp positive steer0 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XN0 trimn trim4 steer0 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XE1 steer1 trim1 sink1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XP1 trimp positive steer1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XN1 trimn trim4 steer1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XE2 steer2 trim2 sink2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XP2 trimp positive steer2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XN2 trimn trim4 steer2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XE3 steer3 trim3 sink3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XP3 trimp positive steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XN3 trimn trim4 steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XE0 steer0 trim0 sink0 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XP0 trimp positive steer0 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XN0 trimn trim4 steer0 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XE1 steer1 trim1 sink1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XP1 trimp positive steer1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XN1 trimn trim4 steer1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XE2 steer2 trim2 sink2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XP2 trimp positive steer2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XN2 trimn trim4 steer2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XE3 steer3 trim3 sink3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XP3 trimp positive steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XN3 trimn trim4 steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 
 * sign inverter on an inner rail
 * positive stays 70 mV under vdd, because trimp moving under XP0 to XP3 kicks it, and a kick at vdd overstresses XI1 and XI2
@@ -99,8 +105,8 @@ XF4 fall2 fall3 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
 XF5 fall3 fall4 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
 XF6 fall4 vss vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
 XC2 inner vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 mult=1 m=1 $ 0.46 pF holds the rail through a sign change
-XI1 positive trim4 inner vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ holds positive against the channels of XP0 to XP3
-XI2 positive trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XI1 positive trim4 inner vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.00875 nrs=0.00875 sa=0 sb=0 sd=0 mult=1 m=1 $ holds positive against the channels of XP0 to XP3
+XI2 positive trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 XC1 positive vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 mult=1 m=1 $ 0.13 pF, holds positive against trimp coupling through XP0 to XP3
 
 * wire loads
@@ -142,6 +148,12 @@ cw_div33 div33 vss 0.5f
 cw_div34 div34 vss 0.5f
 cw_div35 div35 vss 0.5f
 cw_div36 div36 vss 0.5f
+cw_div37 div37 vss 0.5f
+cw_div38 div38 vss 0.5f
+cw_div39 div39 vss 0.5f
+cw_div40 div40 vss 0.5f
+cw_div41 div41 vss 0.5f
+cw_div42 div42 vss 0.5f
 cw_rtail rtail vss 2f
 cw_ra ra vss 2f
 cw_rb rb vss 2f

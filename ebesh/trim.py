@@ -11,6 +11,9 @@ HIGHEST = 15
 PROBES = (-8, 8)
 MOVES = 2
 
+# plausible held to parked ratios
+RATIO_RANGE = (0.9, 1.5)
+
 TYPICAL_TEMP = 27.0
 TYPICAL_VDD = 1.8
 AGREEMENT_V = 1e-6
@@ -96,6 +99,33 @@ def verify(code, measure, lowest=LOWEST, highest=HIGHEST, moves=MOVES, known=Non
     if code not in known:
         around(code)
     return code, known[code], known
+
+
+def held_ratio(held, park, codes=PROBES):
+    # the held output moves by the parked change times the noise gain 1 + Cpx/Cs of the flipped loop
+    first, second = codes
+    for code in codes:
+        if code not in held:
+            raise ValueError(f"no held offset for code {code}")
+        if code not in park:
+            raise ValueError(f"no parked offset for code {code}")
+        _finite(**{f"held offset at code {code}": held[code], f"parked offset at code {code}": park[code]})
+    held_change = held[second] - held[first]
+    park_change = park[second] - park[first]
+    if park_change == 0:
+        raise ValueError(f"parked offset does not move from code {first} to {second}")
+    ratio = held_change / park_change
+    if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
+        raise ValueError(f"held change {held_change * 1e3:.4f} mV against parked {park_change * 1e3:.4f} mV "
+                         f"from code {first} to {second} is a ratio of {ratio:.4g}, outside {RATIO_RANGE[0]:g} "
+                         f"to {RATIO_RANGE[1]:g}")
+    return ratio
+
+
+def held_steps(held, park):
+    ratio = held_ratio(held, park)
+    parked_step = largest_step(park)
+    return {"step": parked_step * ratio, "span": span(park) * ratio, "parked_step": parked_step, "ratio": ratio}
 
 
 def largest_step(park):
@@ -326,16 +356,24 @@ def procedure():
     pick = pick_code(PROBES[0], held[PROBES[0]], PROBES[1], held[PROBES[1]])
     code, _, _ = verify(pick.code, lambda codes: session.run("typical_verify", typical_path, codes)[0], known=held)
 
-    # measure at the corner
-    corner_held, park = session.run("corner", corner_path, [code, 0], park=True)
-    if at_typical and abs(corner_held[0] - held[0]) > AGREEMENT_V:
-        raise ValueError(f"untrimmed offset at typical {held[0] * 1e3:.6f} mV and at the corner "
-                         f"{corner_held[0] * 1e3:.6f} mV differ by more than 1 uV")
+    # measure at the corner, with the probe codes held again unless the corner is typical
+    wanted = [code, 0] + [probe for probe in PROBES if not at_typical]
+    corner_held, park = session.run("corner", corner_path, wanted, park=True)
+    if at_typical:
+        if abs(corner_held[0] - held[0]) > AGREEMENT_V:
+            raise ValueError(f"untrimmed offset at typical {held[0] * 1e3:.6f} mV and at the corner "
+                             f"{corner_held[0] * 1e3:.6f} mV differ by more than 1 uV")
+        corner_held = {**held, **corner_held}
+
+    # the sweep is parked, so its steps are scaled to the held output
+    steps = held_steps(corner_held, park)
     return {
         "offset_mv": abs(corner_held[code]) * 1e3,
         "untrimmed_mv": abs(corner_held[0]) * 1e3,
-        "step_mv": largest_step(park) * 1e3,
-        "span_mv": span(park) * 1e3,
+        "step_mv": steps["step"] * 1e3,
+        "span_mv": steps["span"] * 1e3,
+        "parked_step_mv": steps["parked_step"] * 1e3,
+        "held_ratio": steps["ratio"],
         "code": code,
     }
 
@@ -346,7 +384,7 @@ def main():
     except (ValueError, OSError) as error:
         print(f"ebesh.trim: {error}", file=sys.stderr)
         return 1
-    for name in ("offset_mv", "untrimmed_mv", "step_mv", "span_mv"):
+    for name in ("offset_mv", "untrimmed_mv", "step_mv", "span_mv", "parked_step_mv", "held_ratio"):
         print(f"{name} = {figures[name]:.6f}")
     print(f"code = {figures['code']}")
     return 0

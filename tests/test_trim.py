@@ -191,6 +191,67 @@ def test_sweep_rejects_missing_and_nan():
         trim.span(values)
 
 
+def held_probes(park, ratio, offset=0.4e-3):
+    return {code: offset + ratio * park[code] for code in (-8, 8)}
+
+
+@pytest.mark.parametrize("codes", [(-8, 8), (8, -8)])
+def test_held_ratio_of_the_probe_codes(codes):
+    park = sweep(bumps={-8: 1.1e-3 - 8 * 0.7e-3 - 0.05e-3})
+    held = held_probes(park, 1.113)
+    assert trim.held_ratio(held, park, codes) == pytest.approx(1.113, rel=1e-9)
+
+
+@pytest.mark.parametrize("bumps, parked, held", [
+    ({12: 1.1e-3 + 12 * 0.7e-3 + 0.3e-3}, 1.0e-3, 1.113e-3),
+    ({-12: 1.1e-3 - 12 * 0.7e-3 - 0.3e-3}, 1.0e-3, 1.113e-3),
+    ({}, 0.7e-3, 0.7791e-3),
+])
+def test_held_steps_scale_the_parked_sweep(bumps, parked, held):
+    park = sweep(bumps=bumps)
+    steps = trim.held_steps(held_probes(park, 1.113), park)
+    assert steps["ratio"] == pytest.approx(1.113)
+    assert steps["parked_step"] == pytest.approx(parked)
+    assert steps["step"] == pytest.approx(held)
+    assert steps["span"] == pytest.approx(1.113 * 15 * 0.7e-3)
+
+
+def test_held_steps_lengthen_the_shorter_reach():
+    park = sweep(bumps={15: 1.1e-3 + 11.0e-3, -15: 1.1e-3 - 10.0e-3})
+    steps = trim.held_steps(held_probes(park, 1.05), park)
+    assert steps["span"] == pytest.approx(10.5e-3)
+
+
+@pytest.mark.parametrize("ratio", [-1.113, 2.226, 0.5])
+def test_held_ratio_rejects_a_swapped_sign_or_a_factor_of_two(ratio):
+    park = sweep()
+    with pytest.raises(ValueError, match="outside 0.9 to 1.5"):
+        trim.held_ratio(held_probes(park, ratio), park)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda held, park: held.pop(8), "no held offset for code 8"),
+    (lambda held, park: park.pop(-8), "no parked offset for code -8"),
+    (lambda held, park: held.update({-8: math.nan}), "finite"),
+    (lambda held, park: park.update({8: "0.7e-3"}), "finite"),
+    (lambda held, park: park.update({8: park[-8]}), "does not move"),
+])
+def test_held_ratio_rejects_missing_or_garbled_values(change, reason):
+    park = sweep()
+    held = held_probes(park, 1.113)
+    change(held, park)
+    with pytest.raises(ValueError, match=reason):
+        trim.held_ratio(held, park)
+
+
+def test_held_steps_need_the_whole_sweep():
+    park = sweep()
+    held = held_probes(park, 1.113)
+    del park[3]
+    with pytest.raises(ValueError, match="lacks codes \\[3\\]"):
+        trim.held_steps(held, park)
+
+
 def test_typical_header_from_slow_cold(cases):
     corner = (cases / "ss_cold_sample.spice").read_text().split("\n")
     typical = trim.typical_header("\n".join(corner)).split("\n")
@@ -342,7 +403,8 @@ def test_bench_on_a_behavioural_stand_in(cases, tmp_path, case):
         assert done.returncode == 0, done.stderr
         assert figures(done.stdout) == {"offset_mv": pytest.approx(0.1, abs=1e-4), "untrimmed_mv": pytest.approx(2.7, abs=1e-4),
                                         "step_mv": pytest.approx(0.7, abs=1e-4), "span_mv": pytest.approx(10.5, abs=1e-4),
-                                        "code": -4}
+                                        "parked_step_mv": pytest.approx(0.7, abs=1e-4),
+                                        "held_ratio": pytest.approx(1.0, abs=1e-4), "code": -4}
         decks = sorted(path.name for path in (tmp_path / "run").glob("*.sp"))
         assert decks == ["01_typical_probe.sp", "02_typical_verify.sp", "03_corner.sp"]
     elif case == "ss_cold_dnl":
@@ -352,7 +414,8 @@ def test_bench_on_a_behavioural_stand_in(cases, tmp_path, case):
         assert done.returncode == 0, done.stderr
         assert figures(done.stdout) == {"offset_mv": pytest.approx(0.6, abs=1e-4), "untrimmed_mv": pytest.approx(2.7, abs=1e-4),
                                         "step_mv": pytest.approx(0.7, abs=1e-4), "span_mv": pytest.approx(10.5, abs=1e-4),
-                                        "code": -3}
+                                        "parked_step_mv": pytest.approx(0.7, abs=1e-4),
+                                        "held_ratio": pytest.approx(1.0, abs=1e-4), "code": -3}
         typical = (tmp_path / "run" / "typical_header.spice").read_text()
         assert ".temp 27" in typical and "parameters_fet_tt" in typical
     else:
