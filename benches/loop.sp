@@ -3,7 +3,6 @@ EBESH loop: hold-loop and park-loop gain broken at inn, held levels 0.4 to 1.2 V
 .param vdd=1.8 vcm=0.8 ibias=10u
 .param level=0.8
 .include ../cells/ebesh_th.spice
-.include open_top.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -11,14 +10,14 @@ vreference vcm 0 {vcm}
 
 * hold, voltage and current injection (Tian), each copy with its own load and bias
 * 1 Tohm lost to the junctions' gmin and leakage and railed the op-amp, so a noiseless 10 Mohm sets the level
-xhv vcm hold_v vcm vss bias_hv inj_hv ret_hv vdd vss ebesh_th_open
+xhv vcm hold_v vcm vss bias_hv vss vss vss vss vss vdd vss inj_hv ret_hv vcm ebesh_th_open
 ihv vdd bias_hv {ibias}
 xlhv hold_v vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1
 vinj_hv inj_hv ret_hv dc 0 ac 1
 vlevel_hv hold_v tap_hv {level-vcm}
 rdc_hv tap_hv inj_hv 10meg noisy=0
 
-xhi vcm hold_i vcm vss bias_hi inj_hi ret_hi vdd vss ebesh_th_open
+xhi vcm hold_i vcm vss bias_hi vss vss vss vss vss vdd vss inj_hi ret_hi vcm ebesh_th_open
 ihi vdd bias_hi {ibias}
 xlhi hold_i vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1
 vinj_hi inj_hi ret_hi dc 0 ac 0
@@ -27,12 +26,12 @@ vlevel_hi hold_i tap_hi {level-vcm}
 rdc_hi tap_hi inj_hi 10meg noisy=0
 
 * park (track, follower of vcm), voltage and current injection
-xpv vcm park_v vcm vdd bias_pv inj_pv ret_pv vdd vss ebesh_th_open
+xpv vcm park_v vcm vdd bias_pv vss vss vss vss vss vdd vss inj_pv ret_pv vcm ebesh_th_open
 ipv vdd bias_pv {ibias}
 xlpv park_v vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1
 vinj_pv inj_pv ret_pv dc 0 ac 1
 
-xpi vcm park_i vcm vdd bias_pi inj_pi ret_pi vdd vss ebesh_th_open
+xpi vcm park_i vcm vdd bias_pi vss vss vss vss vss vdd vss inj_pi ret_pi vcm ebesh_th_open
 ipi vdd bias_pi {ibias}
 xlpi park_i vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 mult=1 m=1
 vinj_pi inj_pi ret_pi dc 0 ac 0

@@ -16,8 +16,7 @@ vstep step 0 pwl(0 0.4 {0.75*period} 0.4 {0.75*period+1n} 1.2 {1.75*period} 1.2 
 vtone source step sin(0 0.4 {tone} {4*period})
 rsource source vin 1k
 
-* a 10 ps step throughout, so that every track start is resolved
-.tran 10p {8*period} 0 10p
-
+* the stress command keeps steps to 20 ps or less from 1 ns before to 25 ns after every clock edge
+.tran 1n {8*period} 0 1n
 
 .end
