@@ -56,21 +56,4 @@ XCclear clear vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCstack stack vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCsteer steer vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1
 
-* wire loads
-Cw_vddl vddl vss 5f
-Cw_vssh vssh vss 5f
-Cw_gate gate vss 3f
-Cw_top top vss 8f $ includes the well of Mtop and Mcharge
-Cw_bottom bottom vss 6f $ boost capacitor bottom plate to substrate
-Cw_steer steer vss 1f
-Cw_stack stack vss 1f
-Cw_late late vss 1f
-Cw_clear clear vss 2f
-Cw_discharge discharge vss 2f
-Cw_track track vss 2f
-Cw_mclear_stack mclear_stack vss 0.5f
-Cw_mdischarge_stack mdischarge_stack vss 0.5f
-Cw_a a vss 4f
-Cw_vin vin vss 4f
-
 .ends ebesh_bootsw

@@ -28,8 +28,4 @@ XCdummy13 vss vss sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6 MF=1 mult=1 m=1
 XCdummy14 vss vss sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6 MF=1 mult=1 m=1
 XCdummy15 vss vss sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6 MF=1 mult=1 m=1
 
-* wire loads
-Cw_a a vss 30f $ bottom plates to substrate and routing
-Cw_x x vss 5f
-
 .ends ebesh_capsamp

@@ -13,10 +13,4 @@ XMS4p a p2b vout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.4
 * S5 feedback switch
 XMS5 x p2 inn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.7 nf=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0.01818 nrs=0.01818 sa=0 sb=0 sd=0 mult=1 m=1 $ least pedestal shift from tt to ss_cold and ff_hot
 
-* wire loads
-Cw_x x vss 4f $ kept short, beside the array
-Cw_inn inn vss 3f
-Cw_vout vout vss 8f $ runs to the output pin
-Cw_a a vss 5f
-
 .ends ebesh_switches

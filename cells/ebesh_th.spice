@@ -4,13 +4,8 @@
 * phases
 xclock clk p1 p1b p1e p2 p2b vdd vss ebesh_clkgen
 
-* sampling network
-* The drawn core will replace these three cells and the wiring of a and x.
-xinput vin a p1 p1b vdd vss ebesh_bootsw
-xswitch a x inn_switch vout vcm_switch p1 p1e p2 p2b vdd vss ebesh_switches
-xcap a x vss ebesh_capsamp
-cw_a a vss 12f $ runs the width of the array
-cw_x x vss 6f $ kept short beside the array
+* sampling network, drawn
+xcore vin vout vcm_switch inn_switch p1 p1b p1e p2 p2b vdd vss ebesh_core
 
 * hold amplifier and its trim
 xamp vcm inn_amp vout trimp trimn vbn vdd vss ebesh_opamp
