@@ -13,16 +13,17 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-demo: deps
+demo: deps layout
 	signoff sim $(CONFIG) function --corner tt --out $(DEMO)/function
 	signoff sim $(CONFIG) thd --corner tt --out $(DEMO)/thd
 	$(PYTHON) -m ebesh.plots held $(DEMO)/thd/spec/thd/tt/held.txt $(DEMO)/held_output.png --title "thd bench at tt, schematic"
 	$(PYTHON) -m ebesh.plots spectrum $(DEMO)/thd/spec/thd/tt/held.txt $(DEMO)/held_spectrum.png --title "thd bench at tt, schematic, 64 held samples"
 
-signoff:
+signoff: layout
+	signoff run signoff/ebesh_core.toml
 	signoff run $(CONFIG)
 
-crossings: deps
+crossings: deps layout
 	signoff sim crossings/ebesh_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m ebesh.results build/crossings/spec/values.csv --config crossings/ebesh_crossings.toml --corners $(CROSSINGS) --ran > build/crossings/table.md
 	cat build/crossings/table.md

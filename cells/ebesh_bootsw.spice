@@ -52,7 +52,7 @@ XMtrackp track discharge vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=
 * steer and the gate less far beyond the rails at track start.
 XCtrack track vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1
-XCclear clear vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
+XCclear clear vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1 $ holds clear within the supply against the kicks of late, track and discharge beside it
 XCstack stack vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCsteer steer vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1
 

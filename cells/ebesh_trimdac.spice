@@ -96,6 +96,13 @@ XE3 steer3 trim3 sink3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.2
 XP3 trimp positive steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 XN3 trimn trim4 steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 
+* dump to vdd while the bit is low
+* a sink must keep a dc path with its bit off, because at power-up the forming channels of its long gates lift an isolated drain node volts over vdd
+XV0 vdd trim0 sink0 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XV1 vdd trim1 sink1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XV2 vdd trim2 sink2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XV3 vdd trim3 sink3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+
 * sign inverter on an inner rail
 * positive stays 70 mV under vdd, because trimp moving under XP0 to XP3 kicks it, and a kick at vdd overstresses XI1 and XI2
 XF1 vdd inner vss sky130_fd_pr__res_high_po W=0.35 L=9.5 mult=1 m=1 $ 10 kohm

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before design work started, and each finding below was taken into
 the architecture. Findings R1 to R9 came from the first reading of the plan, and C1 to C4 from a second reading
 of the plan and the specification. Both readings were done by hand calculation, and no circuit was simulated for
-them. The last column names the bench or test that covers each case now, or says that the part is not built yet.
+them. R10 to R14 came from a reading of the first cut as built, against the specification and the changed plan,
+again by hand calculation, and R11 was confirmed from the trim bench's own logs of a CI run. The last column names
+the bench or test that covers each case now, or says that the part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,8 @@ them. The last column names the bench or test that covers each case now, or says
      - false pass on feedthrough
      - Draw one core cell that holds the three blocks and their wiring, and simulate its extraction with
        coupling capacitance.
-     - not built yet (layout), listed as pending
+     - ebesh_core, drawn by layout/core.py, clean in DRC and LVS in signoff/ebesh_core.toml, whose coupling row
+       holds the hold-mode coupling from vin to x of the extracted cell; feedthrough row on the extracted core
    * - C2
      - The trim register loads at the csn rise that also clears the bit counter, so late register bits can
        miss the load. The flow treats sclk as the only clock and leaves the csn-clocked flops untimed.
@@ -103,3 +106,40 @@ them. The last column names the bench or test that covers each case now, or says
      - A DC source of the held level less vcm in series with the DC path, and the operating-point check made
        against the intended level.
      - loop bench, row loop_operating_point
+   * - R10
+     - The loop and noise benches had their own copy of the top with the loop broken at inn. Once the drawn core
+       replaces its three cells, those benches would find none of them, or judge the hold loop on the
+       schematic x.
+     - blocks the design
+     - The top is written once, as ebesh_th_open with the loop broken at inn, and ebesh_th closes it, so every
+       bench sees the same cells, extracted or not.
+     - loop and noise benches on the extracted core
+   * - R11
+     - The trim bench took the adjacent-code step from an operating-point sweep with the op-amp parked, which
+       gives the change of Vos, while the held output moves by that change times 1 + Cpx/Cs (1.113 at tt,
+       sample 1). The worst step of 0.765 mV was about 0.85 mV at the held output.
+     - false pass on trim_step
+     - The sweep is scaled by the ratio of held to parked change between each sample's two probe codes. S2 now
+       closes before S1, so x stays at vcm at track start, and the 0.13 pF plate load that made most of Cpx is
+       gone.
+     - trim bench prints the held step, the parked step and their ratio
+   * - R12
+     - At the crossing of fast devices with slow passives, 1.95 V and 105 °C, a hand estimate left 0.28 mV of
+       hold settling, because the low gm1 at 105 °C meets the high MIM corner.
+     - none (refuted)
+     - None needed. The settle bench at that crossing gave 0.000074 mV on the schematic of the first cut.
+     - settle bench at the four crossings, doc/crossings.md
+   * - R13
+     - A write flag cleared only by the next frame's first sclk edge accepts a long frame and outlives a reset,
+       and a bench that only writes and reads back passes both.
+     - false pass on logic_failures
+     - The flag is updated on every sclk edge, set only by the sixth edge of a write frame. The bit counter
+       saturates, and rst_n clears the flag, the counter and the shift register.
+     - not built yet (logic)
+   * - R14
+     - The stress deck kept a 10 ps step ceiling over all of its 4 µs, the longest run in CI, and the
+       extracted core makes every step dearer.
+     - degrades CI time
+     - The 10 ps ceiling is kept only in windows around the phase edges, and the stress is still taken over the
+       whole run.
+     - per-bench times printed by CI

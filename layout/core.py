@@ -48,7 +48,7 @@ CAPACITORS = [
     ("Clate", "late", "vss", 3.0, 3.0),
     ("Ctrack", "track", "vss", 2, 2),
     ("Cdischarge", "discharge", "vss", 4, 4),
-    ("Cclear", "clear", "vss", 2, 2),
+    ("Cclear", "clear", "vss", 4, 4),
     ("Cstack", "stack", "vss", 2, 2),
     ("Csteer", "steer", "vss", 3, 3),
 ]

@@ -6,7 +6,8 @@ ADC in the multiplexed biopotential and PPG channel of a wearable patch. A signe
 first stage cancels its offset, and the production trim procedure that sets the code ships with it.
 
 The input switch is a constant-overdrive bootstrapped NMOS. Sampling is bottom-plate: S2 opens first at vcm, so the
-charge of the input switch never reaches the held value. In hold, Cs is flipped across a two-stage Miller op-amp,
+charge of the input switch never reaches the held value, and S2 also closes first, so x stays at vcm while S1 drives
+a to the new input. In hold, Cs is flipped across a two-stage Miller op-amp,
 which gives a gain of one with no capacitor ratio.
 
 ```
@@ -91,18 +92,19 @@ The plan's 3 pF Miller capacitor left 171 µV rms of hold noise at 105 °C, most
 the second-stage sink and from the bias tree copied into it. The second stage now has its own bias diode, both
 bias lines are RC-filtered, the Miller capacitor is 7.7 pF with a 1.5 kΩ nulling resistor, a 7.2 pF MIM loads the
 output, and the tail runs at 45 µA to slew into the larger Miller capacitor. The op-amp holds about 18.5 pF of MIM,
-and the hold loop crosses over at 6.4 to 7.1 MHz.
+and the hold loop crosses over at 6.4 to 7.5 MHz.
 
 The phase logic and the control of the bootstrap run between inner rails about 65 mV inside the supply, made by
 res_high_po dividers with MIM decoupling, and the sign inverter of the trim DAC runs from an inner rail 75 mV under
 vdd. A CMOS gate whose output rests at a rail is pushed past it whenever its input moves, and that overshoot put
 up to 63 mV more than vdd across logic devices. The dividers draw about 40 µA, so the supply current at tt is
-289 µA against the plan's 185 µA.
+about 290 µA against the plan's 185 µA.
 
-S2 closes only after S1 at track start, and a 0.13 pF MIM capacitor on x keeps x within the supply while it
-follows a. The trim DAC's replica mirrors are stacked pairs of lvt PMOS devices, which brought the worst
-adjacent-code step over 30 samples from 0.800 mV to 0.765 mV at tt. doc/failures/ holds a note for each of these
-changes and for every other failure met on the way.
+p1e follows the track request without the gap delay, so S2 closes 0.3 ns before p1 rises and about 1.8 ns before S1
+conducts at tt, and x no longer follows a at track start. The 0.13 pF plate load that once kept x within the supply
+is gone, and the held offset now moves 1.03 times as far as the parked one between trim codes, against 1.11 before.
+The trim replica is driven by vcm/44 in place of vcm/38. doc/failures/ holds a note for each of these changes and for
+every other failure met on the way.
 
 ## Getting started
 
@@ -112,24 +114,30 @@ SIGNOFF OPEN means that everything that failed stands on the list of open items,
 
 | command | does |
 |---|---|
+| `make layout` | draws the core into build/layout/ebesh_core.gds (under a second) |
+| `make layout-png` | draws the core and renders doc/ebesh_core.png |
 | `make demo` | runs the function and thd benches at typical and plots the held output and its spectrum into build/demo/ |
 | `make test` | runs the unit tests of the Python product code |
-| `make signoff` | runs every bench at every corner and judges every row (several minutes on 8 cores) |
+| `make signoff` | draws the core, then runs both configurations whole: DRC, LVS and the coupling row of the core, and every bench at every corner (about 20 minutes on 8 cores) |
+| `make crossings` | runs the benches at the four crossings of the ranges, outside CI (doc/crossings.md) |
 | `make ron` | prints the Ron budget of the sampling switches for each corner |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run signoff/ebesh.toml` whole, and prints
-signoff/pending and the run time of each bench.
+The layout needs the klayout Python module (pip's klayout, in requirements.txt), Magic and netgen, which signoff
+calls. CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on
+signoff/ebesh_core.toml and signoff/ebesh.toml, and prints signoff/pending and the run time of each bench.
 
 ## Source tree
 
 | path | contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, and the top ebesh_th |
-| benches/ | ngspice decks, one per bench, with shared sources (fixture.spice) and the top with its loop broken at inn (open_top.spice) |
+| cells/ | one SPICE subcircuit per block, the drawn core ebesh_core, and the top, written once as ebesh_th_open with the loop broken at inn and closed by ebesh_th |
+| benches/ | ngspice decks, one per bench, with shared sources (fixture.spice) |
+| layout/ | the klayout.db script that draws ebesh_core (core.py), its device shapes (devices.py) and the render of the picture (render.py) |
+| crossings/ | the configuration that adds the four crossings of the ranges as corners |
 | ebesh/ | Python product code: Ron budget and α extraction (alpha.py), THD and feedthrough (spectrum.py), trim procedure (trim.py), gate stress (stress.py), plots and bench times |
-| signoff/ | the configuration ebesh.toml, the locked limits, and the open items (pending) |
+| signoff/ | the configurations ebesh.toml (the macro) and ebesh_core.toml (the drawn core), the locked limits, and the open items (pending) |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes (doc/failures/), plots |
+| doc/ | design review table, crossings, design failure notes (doc/failures/), plots, the layout picture |
 
 ## Blocks
 
@@ -140,8 +148,9 @@ signoff/pending and the run time of each bench.
 | ebesh_switches | S2 (x to vcm), S3 (park), S4 (flip transmission gate), S5 (x to inn) |
 | ebesh_capsamp | Cs of eight cap_mim_m3_1 units with a ring of dummies, x on the top plate |
 | ebesh_opamp | two-stage Miller op-amp, lvt input pair in weak inversion, res_high_po nulling resistor |
-| ebesh_trimdac | sign-magnitude current DAC, unit from a replica of the input pair driven by vcm/38 |
+| ebesh_trimdac | sign-magnitude current DAC, unit from a replica of the input pair driven by vcm/44 |
 | ebesh_bias | mirror tree from the 10 µA reference |
+| ebesh_core | the drawn cell that holds ebesh_bootsw, ebesh_switches and ebesh_capsamp with their wiring |
 
 ## Ports
 
@@ -149,7 +158,7 @@ signoff/pending and the run time of each bench.
 |---|---|---|---|
 | vin | input | 0.4 to 1.2 V | analog input, driven through 1 kΩ |
 | vout | output | 0.4 to 1.2 V | held sample, valid at the end of hold, drives 4 pF |
-| vcm | input | 0.8 V | common-mode reference, sources about 2 µA into the trim divider |
+| vcm | input | 0.8 V | common-mode reference, feeds S2 and the trim DAC's divider of 44 res_high_po units |
 | clk | input | 2 MHz, 50 % | sample clock, high is track |
 | ibias | input | 10 µA | reference current into a diode-connected NMOS |
 | trim0 to trim4 | input | vss or vdd | offset code, sign-magnitude, trim4 high is negative |
@@ -170,40 +179,66 @@ took 13 minutes, 777 s of it in the specification check.
 | thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 264 |
 | feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 10 |
 | trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 3817 |
-| noise | deck | .noise of the hold copy at 105 °C, plus the track noise on Cs | 3 | 8 |
+| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate | 3 | 8 |
 | loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 104 |
 | supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 6 |
 | startup | deck | supply, vcm, bias and clock ramp together, time to the first held value within 0.2 mV of the final | 3 | 77 |
-| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone at a 10 ps step | 3 | 684 |
+| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 684 |
+| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | |
 
 The loop and noise benches take the hold state's operating point through a noiseless 10 MΩ from vout to inn in
 series with the held level less vcm, since x and inn have no DC path of their own. Each prints the held output's
 distance from its intended level (op_error_mv), and prints no margin or noise when it is above 10 mV. The stress
 bench starts in track, where every node has a DC path. Its operating point in hold would leave x floating, which
 ngspice settles through gmin with the op-amp at a rail, a state that only power-up reaches and that this bench does
-not judge.
+not judge. The power-up bench judges that stress instead over the physical power-up, against the supply at each
+instant and against 0.3 V while the supply is lower, since no MOS here conducts below about 0.3 V and every node
+starts at 0 V with the supply.
+
+The core's own configuration has one bench, core_coupling.sp. It holds the extracted core alone in its hold state,
+drives vin with an AC source, holds vout and inn at vcm, and prints the coupling capacitance from vin to the plate
+as the AC current into inn over 2πf·V at 1 MHz.
 
 ## Production trim
 
 `python3 -m ebesh.trim` is the trim procedure and also the trim bench. With the input tied to vcm through 1 kΩ it
 measures the held offset at codes −8 and +8 at 27 °C and 1.8 V, solves offset(code) = offset0 + code·step for the
 code nearest zero, and checks that no neighbouring code gives a smaller offset. The bench then measures the trimmed
-and untrimmed offset at the corner with the same mismatch draw, and the largest step between adjacent codes from an
-operating-point sweep of all 31 codes with the op-amp parked as a follower. The typical header runs in two ngspice
+and untrimmed offset at the corner with the same mismatch draw, and the largest step between adjacent codes. That
+step comes from an operating-point sweep of all 31 codes with the op-amp parked as a follower, scaled to the held
+output by the ratio of held to parked change between the probe codes at the corner, because the held offset
+moves by the parked change times 1 + Cpx/Cs. The bench prints the parked step (parked_step_mv) and the ratio
+(held_ratio) beside the held step and span. The typical header runs in two ngspice
 sessions, one for the two probe codes and one for the check of the picked code and its neighbours, because the
 code is picked from the first session's results.
 
-## Parts not built yet
+## Layout
 
-The drawn core will be one cell that holds ebesh_bootsw, ebesh_switches, ebesh_capsamp and the wiring between them,
-so that its extraction contains the coupling from vin and the clock lines to x. With Cs at 1.5 pF, 0.38 fF from vin
-to x already gives −72 dB of hold-mode feedthrough, and only an extraction of the whole core can show it.
+![the drawn core](doc/ebesh_core.png)
+
+ebesh_core is drawn by layout/core.py with klayout.db from the kit's layers, and `make layout` writes it to
+build/layout/. The transistors sit in one row, with S1 at the input end, the bootstrap logic and its two wells (the
+boosted node `top` for Mtop and Mcharge, vdd for the others), then S4, S3, S5 and S2 beside the array. The eight
+units of Cs sit in the middle of a 6 × 4 grid with the sixteen dummies around them, and x runs on met4 over the top
+plates between two vss tracks, so vin and the clock tracks never run beside it. The rail dividers' decoupling
+capacitors sit above the row. The cell is 143.2 × 86.5 µm and has 27 MOS (35 fingers), 33 MIM capacitors and 3
+res_high_po resistors, Rmid in two segments of 49 µm because each extra pair of resistor heads adds about 960 Ω.
+
+signoff/ebesh_core.toml holds the core to zero errors in Magic's and KLayout's DRC, an LVS match in netgen, and the
+row coupling, at most 0.12 fF from vin to x in hold, which is 10 dB under the feedthrough limit with Cs at 1.5 pF.
+In signoff/ebesh.toml the core's extraction, with coupling capacitance, replaces its three cells in every bench,
+and those cells carry no wire loads of their own. The extraction holds no capacitor from vin to x at all, and the
+largest parasitics on x are 78 fF to a, mostly fringe of the unit plates, 12 fF to vss and 5 fF to vcm. The
+planted layout fault moves S1 between S5 and S2, next to x with no vss between them, and the coupling row reads
+0.71 fF.
+
+## Parts not built yet
 
 The trim register ebesh_ctrl will start each serial frame with a read/write bit and load the register only after a
 full write frame, so that reading the code back leaves it unchanged. The register is cleared asynchronously by
-reset. The flag that marks a full frame is kept until the first sclk edge of the next frame instead of being
-cleared by the csn rise that loads the register, and csn is declared as a clock in the flow's constraints, so that
-the load is timed.
+reset. The write flag is updated on every sclk edge, set by the sixth edge of a write frame and cleared by any
+other, the bit counter saturates, and csn is declared as a clock in the flow's constraints, so that the load is
+timed. The real-number model, its parameter fits and the datasheet follow with it.
 
 ## Open items
 
