@@ -121,7 +121,7 @@ the bench or test that covers each case now, or says that the part is not built 
      - false pass on trim_step
      - The sweep is scaled by the ratio of held to parked change between each sample's two probe codes. S2 now
        closes before S1, so x stays at vcm at track start, and the 0.13 pF plate load that made most of Cpx is
-       gone.
+       gone, which brought the ratio to 1.03. The trim replica is driven by vcm/44 in place of vcm/38.
      - trim bench prints the held step, the parked step and their ratio
    * - R12
      - At the crossing of fast devices with slow passives, 1.95 V and 105 °C, a hand estimate left 0.28 mV of
@@ -140,6 +140,7 @@ the bench or test that covers each case now, or says that the part is not built 
      - The stress deck kept a 10 ps step ceiling over all of its 4 µs, the longest run in CI, and the
        extracted core makes every step dearer.
      - degrades CI time
-     - The 10 ps ceiling is kept only in windows around the phase edges, and the stress is still taken over the
-       whole run.
+     - Steps of 20 ps or less are kept from 1 ns before to 25 ns after every clock edge, and the stress is still
+       taken over the whole run. At tt and ss_cold every device came within 0.33 mV of the old deck's figure, in
+       about 55 s against about 225 s (schematic).
      - per-bench times printed by CI

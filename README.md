@@ -221,7 +221,7 @@ build/layout/. The transistors sit in one row, with S1 at the input end, the boo
 boosted node `top` for Mtop and Mcharge, vdd for the others), then S4, S3, S5 and S2 beside the array. The eight
 units of Cs sit in the middle of a 6 × 4 grid with the sixteen dummies around them, and x runs on met4 over the top
 plates between two vss tracks, so vin and the clock tracks never run beside it. The rail dividers' decoupling
-capacitors sit above the row. The cell is 143.2 × 86.5 µm and has 27 MOS (35 fingers), 33 MIM capacitors and 3
+capacitors sit above the row. The cell is 145.2 × 86.5 µm and has 27 MOS (35 fingers), 33 MIM capacitors and 3
 res_high_po resistors, Rmid in two segments of 49 µm because each extra pair of resistor heads adds about 960 Ω.
 
 signoff/ebesh_core.toml holds the core to zero errors in Magic's and KLayout's DRC, an LVS match in netgen, and the

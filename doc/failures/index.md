@@ -1,6 +1,8 @@
 # Design failures
 
-Each note in this folder gives a failure met while the macro was designed, its cause and its fix. Every figure in
-them comes from a simulation of the schematic, with junction areas and estimated wire loads, in the bench or the
-block deck named beside it. A block deck is a short ngspice deck of one block at one corner that was run outside
-the project and is not kept in it.
+Each note in this folder gives a failure met while the macro was designed, its cause and its fix. A figure in a
+note comes from the bench or check named beside it. Notes on the circuit come from simulations of the schematic,
+with junction areas and estimated wire loads, unless they say that the core was extracted. Notes whose names begin
+with core_ give findings of the drawn core in Magic's or KLayout's DRC, in netgen's LVS, or in simulations of its
+extraction. A block deck is a short ngspice deck of one block at one corner that was run outside the project and is
+not kept in it.
