@@ -58,6 +58,14 @@ def cut_row(start, end, size, pitch, margin):
     return [round(first + i * pitch, 3) for i in range(count)]
 
 
+# cut: lower metal, its half pad, half cut, upper metal, its half pad
+VIAS = {
+    "mcon": ("li", 0.165, 0.085, "met1", 0.16),
+    "via1": ("met1", 0.16, 0.075, "met2", 0.185),
+    "via2": ("met2", 0.185, 0.1, "met3", 0.25),
+    "via3": ("met3", 0.25, 0.1, "met4", 0.25),
+}
+
 class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
@@ -107,24 +115,11 @@ class Canvas:
 
     def via(self, kind, x, y):
         """One cut centred on (x, y) with landing pads on both metals."""
-        if kind == "mcon":
-            self.rect("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-            self.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-            self.rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        elif kind == "via1":
-            self.rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-            self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-            self.rect("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        elif kind == "via2":
-            self.rect("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-            self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            self.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        elif kind == "via3":
-            self.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-            self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            self.rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        else:
+        if kind not in VIAS:
             raise ValueError(f"unknown via {kind}")
+        lower, lower_half, cut_half, upper, upper_half = VIAS[kind]
+        for layer, half in ((lower, lower_half), (kind, cut_half), (upper, upper_half)):
+            self.rect(layer, x - half, y - half, x + half, y + half)
 
     def stack(self, x, y, bottom, top):
         order = ["li", "met1", "met2", "met3", "met4"]
