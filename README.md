@@ -29,30 +29,32 @@ which gives a gain of one with no capacitor ratio.
 
 ## Results
 
-The table gives the worst figure of each row at each corner from `signoff run signoff/ebesh.toml` on commit
-f89b896, the run that CI makes, on 2026-12-23. It was written by `python3 -m ebesh.results
-build/signoff/ebesh/spec/values.csv` from that run. Every figure comes from the schematic, with junction areas
-and estimated wire loads and no layout yet. A reported row gives the range over its runs. The rows of the last
-three lines are the project's own.
+The table gives the worst figure of each row at each corner from the CI run of commit 34eac85 on 2026-12-23
+(`.ci/run` in a fresh clone, `signoff run signoff/ebesh.toml`). It was written by `python3 -m ebesh.results
+build/signoff/ebesh/spec/values.csv` from that run, with "extracted core" put in place of signoff's "schematic" in
+the status column. Every bench of that run simulates the Magic extraction of the drawn core (ebesh_bootsw,
+ebesh_switches and ebesh_capsamp with their wiring and coupling capacitance) together with the schematics of the
+phase generator, op-amp, trim DAC and bias, which carry junction areas and estimated wire loads. A reported row
+gives the range over its runs. The last five rows are the project's own.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 2 | mV | 0.05063 |  |  | met (schematic) |
-| function | ≤ 2 | mV | 0.05063 | 0.1271 | 0.08352 | met (schematic) |
-| settling | ≤ 0.2 | mV | 0.07107 | 0.01421 | 0.02323 | met (schematic) |
-| gain_error | reported | % | -0.02918 | -0.02841 | -0.04094 | reported (schematic) |
-| thd | ≤ -66 | dBc | -91.14 | -78.91 | -95.6 | met (schematic) |
-| feedthrough | ≤ -72 | dB |  |  | -155.3 | met (schematic) |
-| offset | ≤ 3 | mV | 0.3698 | 0.7701 | 0.5602 | met (schematic) |
-| offset_untrimmed | reported | mV | 0.1531 to 5.666 | 0.1709 to 5.443 | 0.1464 to 5.627 | reported (schematic) |
-| trim_step | ≤ 0.8 | mV | 0.7646 |  |  | met (schematic) |
-| trim_step_corners | ≤ 0.8 | mV | 0.7646 | 0.7512 | 0.7915 | stretch, met (schematic) |
-| trim_span | reported | mV | 9.143 to 11.08 | 8.799 to 10.89 | 9.541 to 11.41 | reported (schematic) |
-| noise | ≤ 120 | uV | 95.79 | 89.83 | 103 | met (schematic) |
-| phase_margin | ≥ 60 | deg | 75.22 | 80.39 | 69.21 | met (schematic) |
-| supply_current | ≤ 400 | uA | 289.2 |  |  | met (schematic) |
-| startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (schematic) |
-| gate_stress | ≥ 0 | mV | 59.14 | 50.04 | 66.1 | met (schematic) |
+| function_tt | ≤ 2 | mV | 0.2476 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2476 | 0.2624 | 0.3108 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.05475 | 0.009138 | 0.03283 | met (extracted core) |
+| gain_error | reported | % | -0.07743 | -0.06891 | -0.097 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -81.5 | -70.03 | -83.73 | met (extracted core) |
+| feedthrough | ≤ -72 | dB |  |  | -111.3 | met (extracted core) |
+| offset | ≤ 3 | mV | 0.3059 | 0.5814 | 0.9392 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.9406 to 6.538 | 0.9779 to 6.741 | 0.4384 to 6.035 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.7207 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.7207 | 0.7145 | 0.7452 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.202 to 9.961 | 7.857 to 9.759 | 8.621 to 10.33 | reported (extracted core) |
+| noise | ≤ 120 | uV | 92.96 | 87.49 | 99.87 | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.32 | 79.57 | 67.92 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 294 |  |  | met (extracted core) |
+| startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
+| gate_stress | ≥ 0 | mV | -0 | 0 | 0 | met (extracted core) |
 | model_agreement | ≤ 0.05 | mV |  |  |  | not run |
 | thd_model | ≤ -72 | dBc |  |  |  | not run |
 | logic_failures | ≤ 0 |  |  |  |  | not run |
@@ -62,29 +64,41 @@ three lines are the project's own.
 | flow_hold_slow | ≥ 0 | ns |  |  |  | not run |
 | flow_hold_fast | ≥ 0 | ns |  |  |  | not run |
 | flow_violations | ≤ 0 |  |  |  |  | not run |
-| park_margin | ≥ 45 | deg | 71.02 | 66.64 | 63.32 | met (schematic) |
-| loop_operating_point | ≤ 10 | mV | 0.2142 | 0.2381 | 1.159 | met (schematic) |
-| noise_operating_point | ≤ 10 | mV | 0.9986 | 0.9655 | 1.04 | met (schematic) |
+| startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
+| powerup_stress | ≥ 0 | mV | -59.1 | -64.95 | -8.86 | missed (extracted core) |
+| park_margin | ≥ 45 | deg | 70.89 | 66.51 | 63.21 | met (extracted core) |
+| loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
+| noise_operating_point | ≤ 10 | mV | 0.6372 | 0.6042 | 0.6784 | met (extracted core) |
 
-The noise figure is an estimate from .noise in hold plus the noise sampled on Cs in track, since ngspice has no
-periodic noise analysis and its devices are silent in transient. The trim rows are the worst of 30 fixed-seed
-mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its own draw. The settling row is not
-yet judged on the extracted core, as the specification asks, because the core is not drawn. The rows of the model,
-the logic and its flow have no bench yet, and they stand in signoff/pending.
+The noise figure is an estimate from .noise in hold plus the noise of the charge that S2 leaves on the plate in
+track, since ngspice has no periodic noise analysis and its devices are silent in transient. The trim rows are the
+worst of 30 fixed-seed mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its own draw, and
+the step and span are those of the held output. The rows of the model, the logic and its flow have no bench yet,
+and they stand in signoff/pending.
 
-The feedthrough and supply rows hold at one corner each. At the other corners the same benches gave a feedthrough
-of −167.9 dB at tt and −158.8 dB at ss_cold, and a supply current of 264.5 µA at ss_cold and 310.1 µA at ff_hot
-(`signoff sim` on commit 2030a3c, whose cells and benches are those of the run above, schematic). The feedthrough
-figures hold S1 alone. The coupling of the wiring from vin to x is in no netlist until the core is drawn.
+gate_stress reads 0 mV because the dump switches of the trim DAC (XV0 to XV3), whose gates rest at vss while their
+sources sit at vdd, see exactly the supply, and the enable switches XE0 to XE3 beside them are 2.3 to 4.0 mV inside
+it. The worst device of the drawn core is Mlaten of the bootstrap, 45.6 mV inside the supply at tt, 32.7 mV at
+ss_cold and 56.6 mV at ff_hot (stress bench, same run). powerup_stress misses at every corner and stands in
+signoff/pending: the replica mirror XR7a of the trim DAC has its gate lifted over vdd about 100 ns after the supply
+ramp.
+
+The extracted core costs THD at the slow corner, −70.0 dBc at ss_cold against −78.7 dBc on the schematic with HD2
+dominant, and the held error of the function row rose from 0.05 to 0.25 mV at tt, still far below its limit. The
+feedthrough row, −111.3 dB at ff_hot, now holds the coupling of the drawn wiring. signoff/ebesh_core.toml, in the
+same run, passed DRC, LVS and its coupling row (0.0038 fF at tt, 0.033 fF at ss_cold and 0.0024 fF at ff_hot
+against 0.12 fF), and its planted layout fault read 0.71 fF, so that configuration ended SIGNOFF PASS.
+
+doc/crossings.md gives the four crossings of the ranges, on the schematic and on the extracted core.
 
 ![held output](doc/held_output.png)
 
 ![spectrum of the held samples](doc/held_spectrum.png)
 
-Both plots come from the thd bench at tt in the same run and were drawn by `python3 -m ebesh.plots`. The spikes
-on vin are the charge that the bootstrap and Cs draw through the 1 kΩ source at each track start, and they are
-short against the 245 ns track phase. vout rests at vcm in track, where the op-amp is parked, and carries the
-sample in hold. At ss_cold the THD is −78.9 dBc with HD2 at −79.1 dBc (doc/held_spectrum_ss_cold.png).
+Both plots come from the thd bench at tt of the first cut's CI run (commit f89b896, schematic) and were drawn by
+`python3 -m ebesh.plots`, and they were not redrawn from the extracted core. The spikes on vin are the charge that
+the bootstrap and Cs draw through the 1 kΩ source at each track start. vout rests at vcm in track, where the
+op-amp is parked, and carries the sample in hold.
 
 ## Where the design departs from its plan
 
@@ -169,22 +183,24 @@ signoff/ebesh_core.toml and signoff/ebesh.toml, and prints signoff/pending and t
 
 Each bench is a plain ngspice deck in benches/ or a command of ebesh/, run by signoff at the corners of its rows.
 A deck runs as it is with `signoff sim signoff/ebesh.toml BENCH --corner tt`. The times are the sums of the runs in
-the CI run on 8 cores, from the run folders of that run (`python3 -m ebesh.times`), and the whole `signoff run`
-took 13 minutes, 777 s of it in the specification check.
+the CI run of commit 34eac85 on 8 cores, from the run folders of that run (`python3 -m ebesh.times`). The whole
+`.ci/run` took about 16 minutes, 860 s of it in the specification check of signoff/ebesh.toml and under a minute in
+signoff/ebesh_core.toml.
 
 | bench | form | measures | runs | time, s |
 |---|---|---|---|---|
-| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 47 |
-| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 122 |
-| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 264 |
-| feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 10 |
-| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 3817 |
-| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate | 3 | 8 |
-| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 104 |
-| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 6 |
-| startup | deck | supply, vcm, bias and clock ramp together, time to the first held value within 0.2 mV of the final | 3 | 77 |
-| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 684 |
-| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | |
+| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 44 |
+| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 114 |
+| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 253 |
+| feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 11 |
+| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 4105 |
+| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate | 3 | 12 |
+| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 101 |
+| core_coupling | deck | the core alone in hold, coupling from vin to x (signoff/ebesh_core.toml) | 3 | 1 |
+| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 7 |
+| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 111 |
+| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 210 |
+| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 774 |
 
 The loop and noise benches take the hold state's operating point through a noiseless 10 MΩ from vout to inn in
 series with the held level less vcm, since x and inn have no DC path of their own. Each prints the held output's
@@ -227,7 +243,8 @@ res_high_po resistors, Rmid in two segments of 49 µm because each extra pair of
 signoff/ebesh_core.toml holds the core to zero errors in Magic's and KLayout's DRC, an LVS match in netgen, and the
 row coupling, at most 0.12 fF from vin to x in hold, which is 10 dB under the feedthrough limit with Cs at 1.5 pF.
 In signoff/ebesh.toml the core's extraction, with coupling capacitance, replaces its three cells in every bench,
-and those cells carry no wire loads of their own. The extraction holds no capacitor from vin to x at all, and the
+and those cells carry no wire loads of their own. The extraction of the CI run of commit 34eac85 holds no capacitor
+from vin to x at all, and the
 largest parasitics on x are 78 fF to a, mostly fringe of the unit plates, 12 fF to vss and 5 fF to vcm. The
 planted layout fault moves S1 between S5 and S2, next to x with no vss between them, and the coupling row reads
 0.71 fF.
@@ -243,3 +260,7 @@ timed. The real-number model, its parameter fits and the datasheet follow with i
 ## Open items
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason. CI prints it.
+Besides the parts above it holds two faults of the circuit that are found and not mended: the power-up stress of
+the trim DAC's replica mirror, and the input pulled toward vss for about 1.5 ns at each hold start, where Minput
+and Mbottom of the bootstrap are both on (1.2 V fell to 0.38 V through the 1 kΩ source at tt, schematic). The held
+value is not affected by the second, because S2 has already opened.
