@@ -244,8 +244,8 @@ signoff/ebesh_core.toml holds the core to zero errors in Magic's and KLayout's D
 row coupling, at most 0.12 fF from vin to x in hold, which is 10 dB under the feedthrough limit with Cs at 1.5 pF.
 In signoff/ebesh.toml the core's extraction, with coupling capacitance, replaces its three cells in every bench,
 and those cells carry no wire loads of their own. The extraction of the CI run of commit 34eac85 holds no capacitor
-from vin to x at all, and the
-largest parasitics on x are 78 fF to a, mostly fringe of the unit plates, 12 fF to vss and 5 fF to vcm. The
+from vin to x at all, and the largest parasitics on x are 78 fF to a, mostly fringe of the unit plates, 12 fF to
+vss and 5 fF to vcm. The
 planted layout fault moves S1 between S5 and S2, next to x with no vss between them, and the coupling row reads
 0.71 fF.
 
