@@ -1,0 +1,2 @@
+* own test input of tests/test_datasheet.py
+.temp 27

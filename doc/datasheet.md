@@ -1,0 +1,283 @@
+# EBESH track-and-hold
+
+EBESH is a bootstrapped flip-around track-and-hold hard macro for SKY130. It samples an input of 0.4 to 1.2 V at
+2 MS/s onto a 1.5 pF MIM capacitor with 12-bit settling and holds it for the 4 pF DAC of a SAR ADC. It runs from a
+1.6 to 1.95 V supply over −40 to 105 °C. The op-amp is not auto-zeroed, and its offset is cancelled by a signed 5-bit
+current trim in its first stage, which is set once in production by the trim procedure given below.
+
+The input switch S1 is a constant-overdrive bootstrapped NMOS. Sampling is bottom-plate, so the sampling instant is
+set by S2, which switches at vcm, and the charge and turn-off time of S1 never reach the held value. In hold the
+sampling capacitor Cs is flipped across a two-stage Miller op-amp, which gives a gain of one without a capacitor
+ratio and a feedback factor near one.
+
+## Block diagram
+
+```
+                    track: S1, S2, S3 closed          hold: S4, S5 closed
+
+ vin ──[S1 bootstrapped]── a ──┬──────────────[S4 TG]──────────────┐
+                               │                                   │
+                           Cs 1.5 pF                               │
+                               │                                   │
+          vcm ──[S2, p1e]───── x ──[S5]── inn ──(−)╲               │
+                                                    op-amp ────────┴── vout ── 4 pF SAR DAC
+                                          vcm ──(+)╱               │
+                                  inn ──[S3]───────────────────────┘
+
+ clk ─────────── ebesh_clkgen ── p1 p1b p1e p2 p2b
+ trim0..trim4 ── ebesh_trimdac ── first stage of the op-amp
+ ibias 10 µA ─── ebesh_bias ── vbn, vbt
+```
+
+| block | contents |
+|---|---|
+| ebesh_clkgen | non-overlapping phases p1, p1e (early) and p2 with their complements, generated from clk |
+| ebesh_bootsw | S1 with its boost capacitor and control logic |
+| ebesh_switches | S2, S3, S4 and S5 |
+| ebesh_capsamp | Cs of eight cap_mim_m3_1 units in a ring of dummies, x on the top plate |
+| ebesh_opamp | two-stage Miller op-amp with an lvt input pair in weak inversion and a res_high_po nulling resistor |
+| ebesh_trimdac | sign-magnitude current DAC into the first-stage loads, its unit taken from a replica of the input pair |
+| ebesh_bias | mirror tree from the 10 µA reference |
+
+ebesh_bootsw, ebesh_switches and ebesh_capsamp are drawn as one cell, ebesh_core. The other blocks are schematics.
+
+## Operation
+
+| switch | between | closed | device |
+|---|---|---|---|
+| S1 | vin and a | track (p1) | bootstrapped nfet_01v8 |
+| S2 | x and vcm | track, opens first (p1e) | nfet_01v8_lvt |
+| S3 | vout and inn | track (p1) | nfet_01v8_lvt |
+| S4 | a and vout | hold (p2, p2b) | transmission gate of lvt devices |
+| S5 | x and inn | hold (p2) | nfet_01v8_lvt |
+
+clk high is track. In track, S1 drives the input plate a to vin while S2 holds the op-amp plate x at vcm. S3 parks
+the op-amp as a follower of vcm, so vout rests at vcm plus the op-amp offset and every hold starts from there.
+When clk falls, p1e falls first and S2 opens, which fixes the charge on x. That moment is the sampling instant. S1
+and S3 open after it. After the non-overlap gap, S5 joins x to inn and S4 joins a to vout, and the loop drives vout
+until x returns to vcm. vout then equals the sampled input plus the trimmed offset. When clk rises, S4 and S5 open,
+and p1e closes S2 before p1 turns S1 on, so x never follows a at track start.
+
+vout carries the held sample only in hold and is valid at the end of it. The testbenches read it 3 to 5 ns before
+clk rises. In track, vout rests near vcm.
+
+### Phase timing
+
+The table gives the phase edges of the macro as built, measured at half the supply in one transient of the whole
+macro at each corner. The deck was the function bench's deck of the CI run of commit 34eac85 with the phases saved
+and a 20 ps step limit, run outside the project on that run's netlist (extracted core). clk came from a source with
+1 ns edges through 50 Ω.
+
+| interval | tt, ns | ss_cold, ns | ff_hot, ns |
+|---|---|---|---|
+| clk falls to p1e falls (sampling instant) | 1.40 | 2.65 | 0.97 |
+| p1e falls to p1 falls | 1.78 | 3.47 | 1.11 |
+| p1 falls to p2 rises (gap) | 4.26 | 8.17 | 2.70 |
+| clk rises to p2 falls | 1.65 | 3.09 | 1.13 |
+| p2 falls to p1e rises (gap) | 3.88 | 7.19 | 2.54 |
+| p1e rises to p1 rises | 0.37 | 0.68 | 0.27 |
+| p1 high (track) | 247.3 | 245.2 | 248.1 |
+| p2 high (hold) | 244.2 | 238.8 | 246.4 |
+
+The gaps come from res_high_po and MIM delays, and p1 falls after p1e through a delay of the same kind. The phase
+logic runs between inner rails a little inside the supply, made by res_high_po dividers. The drivers of p1, p1b, p1e
+and p2b swing from rail to rail, and p2 rests at the inner low rail.
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| vin | input | 0.4 to 1.2 V | analog input, driven through 1 kΩ |
+| vout | output | 0.4 to 1.2 V | held sample, valid at the end of hold, drives 4 pF |
+| vcm | input | 0.8 V | common-mode reference, feeds S2, the op-amp's non-inverting input and the divider of the trim DAC |
+| clk | input | 2 MHz, 50 % duty | sample clock, high is track |
+| ibias | input | 10 µA | reference current into a diode-connected NMOS |
+| trim0 to trim4 | input | vss or vdd | offset code in sign-magnitude, trim3 to trim0 the magnitude and trim4 the sign (high is negative) |
+| vdd | supply | 1.6 to 1.95 V | |
+| vss | ground | | |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.6 | 1.8 | 1.95 | V |
+| temperature | −40 | 27 | 105 | °C |
+| common-mode reference vcm | | 0.8 | | V |
+| reference current ibias | | 10 | | µA |
+| input range | 0.4 | | 1.2 | V |
+| source impedance at vin | | 1 | | kΩ |
+| load at vout | | 4 | | pF |
+| clock frequency | | 2 | | MHz |
+
+The macro is verified at three corners, and the trim bench draws 30 fixed-seed mismatch samples at each of them.
+
+| corner | devices | resistors and capacitors | vdd | temperature |
+|---|---|---|---|---|
+| tt | typical | typical | 1.8 V | 27 °C |
+| ss_cold | slow | high | 1.6 V | −40 °C |
+| ff_hot | fast | low | 1.95 V | 105 °C |
+
+## Electrical characteristics
+
+The table gives the worst figure of each row of the specification at each corner, with the run that made it and
+whether it comes from the extracted core, the schematic or the model.
+
+![held spectrum at the worst corner](datasheet/held_spectrum_worst.png)
+
+The spectrum of the 64 held samples of the 0.8 Vpp tone at 968.75 kHz, at the corner with the highest THD (thd bench,
+extracted core, same run as the table).
+
+![phase margin of the hold loop](datasheet/phase_margin_levels.png)
+
+The phase margin of the hold loop with the 4 pF load at each held level from 0.4 to 1.2 V (loop bench, extracted
+core, same run as the table).
+
+## Offset trim
+
+The trim DAC adds a signed current to the loads of the op-amp's first stage. Its unit comes from a replica of the
+input pair driven by vcm/44, so the step in volts follows the transconductance of the pair over temperature. A
+positive code raises vout. The code is sign-magnitude, so the step from 0 to +1 or −1 is a single unit, and trim4
+high with a magnitude of 0 is code 0. The step between adjacent codes and the reach from code 0 are given in the
+electrical characteristics.
+
+| magnitude | trim3 trim2 trim1 trim0 | code with trim4 low | code with trim4 high |
+|---|---|---|---|
+| 0 | 0 0 0 0 | 0 | 0 |
+| 1 | 0 0 0 1 | +1 | −1 |
+| 2 | 0 0 1 0 | +2 | −2 |
+| 3 | 0 0 1 1 | +3 | −3 |
+| 4 | 0 1 0 0 | +4 | −4 |
+| 5 | 0 1 0 1 | +5 | −5 |
+| 6 | 0 1 1 0 | +6 | −6 |
+| 7 | 0 1 1 1 | +7 | −7 |
+| 8 | 1 0 0 0 | +8 | −8 |
+| 9 | 1 0 0 1 | +9 | −9 |
+| 10 | 1 0 1 0 | +10 | −10 |
+| 11 | 1 0 1 1 | +11 | −11 |
+| 12 | 1 1 0 0 | +12 | −12 |
+| 13 | 1 1 0 1 | +13 | −13 |
+| 14 | 1 1 1 0 | +14 | −14 |
+| 15 | 1 1 1 1 | +15 | −15 |
+
+### Production trim procedure
+
+The code is set once for each part at 27 °C and 1.8 V. `python3 -m ebesh.trim` carries out these steps on the
+simulated macro, and the trim bench runs it on every mismatch sample before it measures the part at its corner.
+
+1. Tie vin to vcm through the 1 kΩ source, and run clk at 2 MHz.
+2. Set code −8. After four clock periods, read the held offset vout − vcm at the end of the fourth hold, 5 ns before
+   clk rises.
+3. Repeat step 2 at code +8.
+4. Take the step per code as the change of offset from −8 to +8 divided by 16. The procedure stops with an error
+   unless the step is positive.
+5. Solve offset(code) = offset0 + code·step for the code at which the offset is zero, and round it to the nearest
+   whole code. A result more than half a code beyond −15 or +15 is outside the reach, and the procedure stops with
+   an error.
+6. Measure the offset at the rounded code and at both neighbours. If a neighbour gives a smaller offset magnitude,
+   move to it and measure its own neighbours. At most two moves are made, and on a tie the current code is kept.
+7. Write the code to trim4 to trim0.
+
+![held offset against trim code](datasheet/offset_codes.png)
+
+The held offset against the trim code for every mismatch sample at tt (trim bench, extracted core, same run as the
+electrical characteristics). Each line is the sample's parked sweep of all 31 codes, scaled to the held output by
+the ratio of held to parked change between codes −8 and +8 and anchored at the held offset at code 0. The dots are
+the offsets held at the codes that the procedure chose.
+
+![held offset before and after trim](datasheet/offset_trim.png)
+
+The held offset at code 0 and at the chosen code for each mismatch sample at each corner, every sample trimmed at
+27 °C and 1.8 V with its own mismatch draw, against the ±3 mV limit of the specification (trim bench, extracted core,
+same run as the electrical characteristics).
+
+## Serial port
+
+The trim code is written through a 3-wire serial port of the trim register ebesh_ctrl, whose outputs drive trim4 to
+trim0. A frame starts when csn falls. Its first bit on sdi is the read/write bit, high for a write, and five data
+bits follow, MSB first, so the sign trim4 comes first and trim0 last. The register loads at the csn rise that ends a
+full write frame. A read frame shifts the register out on sdo, MSB first, and leaves it unchanged, and so does a
+frame that is shorter or longer than six bits. rst_n clears the register to code 0 asynchronously.
+
+| pin | direction | function |
+|---|---|---|
+| rst_n | input | asynchronous reset, active low, changed only while csn is high |
+| sclk | input | serial clock, low while csn is high |
+| csn | input | frame select, active low, its rise loads a full write frame |
+| sdi | input | read/write bit, then five data bits, MSB first |
+| sdo | output | the register during a read frame, MSB first |
+| trim[4:0] | output | to trim4 to trim0 of the macro |
+
+### Serial port timing
+
+The table gives the setup, hold and pulse-width requirements of sdi, sclk, csn and rst_n, and the delay of sdo, as
+timed by the flow at its slow and fast corners.
+
+## Sampling switch on-resistance
+
+Incomplete settling in track follows v(n) = α·v(n−1) + (1 − α)·vin with α = exp(−t_track/((1 kΩ + Ron1 + Ron2)·Cs)),
+where Ron1 and Ron2 are the on-resistances of S1 and S2. The track must leave α at most 2^−13, which sets the
+largest total resistance. Because Ron moves with the input, α also distorts, and the second harmonic of a tone of
+amplitude A on a resistance R0 + R1·v/A is R1·Cs·ω/2, so the swing of Ron over the input range sets the THD.
+`make ron` computes both budgets for each corner from the track time of the phase plan, the kit's MIM capacitance at
+the corner's capacitor setting, and the 1 kΩ source.
+
+| corner | track time, ns | Cs, pF | largest total, kΩ | Ron1 + Ron2 at most, kΩ | Ron swing for −75 dBc, Ω | Ron swing for −66 dBc, Ω |
+|---|---|---|---|---|---|---|
+| tt | 245 | 1.5000 | 18.13 | 17.13 | 77.9 | 219.6 |
+| ss_cold | 235 | 1.6725 | 15.59 | 14.59 | 69.9 | 196.9 |
+| ff_hot | 245 | 1.3350 | 20.37 | 19.37 | 87.5 | 246.7 |
+
+The track times are the least values of the phase plan. The measured p1 widths in the phase timing table are longer,
+so the budget is conservative.
+
+The table below gives Ron1 + Ron2 over the input levels of the model at each corner, fitted for the model from the
+track time constants of the sampling network (model_settle bench, same run as the electrical characteristics), next
+to the budget above.
+
+| corner | least Ron1 + Ron2, Ω | greatest Ron1 + Ron2, Ω | swing, Ω | Ron1 + Ron2 at most, kΩ | Ron swing for −66 dBc, Ω |
+|---|---|---|---|---|---|
+
+![on-resistance against input level](datasheet/ron_levels.png)
+
+Ron1 + Ron2 against the input level at each corner from the model parameters that the model_settle bench fits, with
+each corner's budget dashed (same run as the electrical characteristics).
+
+## Noise
+
+The output noise is an estimate. ngspice has no periodic noise analysis, and its devices are silent in transient, so
+the noise of the sampled and held output cannot be simulated directly. The noise bench adds two parts in root sum
+square, both taken at 105 °C. The sampled part, the kT/C noise of the plate, is the noise of the charge that S2
+leaves on x in track, from a .noise analysis of the track state referred to the output through the Cs of the hold
+state. The hold part is the output noise of a .noise analysis of the hold state. In the CI run of commit 34eac85 (extracted core) the two
+parts were as follows.
+
+| corner at 105 °C | Cs in hold, pF | sampled part, µV rms | hold part, µV rms |
+|---|---|---|---|
+| tt | 1.602 | 53.6 | 75.9 |
+| ss_cold | 1.811 | 47.8 | 73.3 |
+| ff_hot | 1.408 | 57.4 | 81.7 |
+
+## Crossings
+
+The three corners pair slow devices with the cold end and high passives, and fast devices with the hot end and low
+passives, so four further combinations that the ranges allow were run outside CI with `make crossings`, on the
+schematic and on the extracted core, without the trim and power-up benches. On the extracted core (commit f8e924f)
+every row held its limit except the gate stress with slow devices and fast passives, which was mended, and the least
+margins were found there, THD at −66.7 dBc against −66 dBc and the park loop at 54.0° against 45°. The figures of
+every crossing are given in [Crossings of the ranges](crossings.md).
+
+## What is not covered
+
+- The rows of the real-number model, its agreement with the transistors (model_agreement) and its THD over a
+  1024-point record (thd_model), were not run in the CI run of commit 34eac85.
+- The trim register ebesh_ctrl, its serial port, its Icarus bench and reset test, and its flow are not built yet,
+  so the serial port above is its design and not a verified part.
+- The power-up stress row is missed. The replica mirror XR7a of the trim DAC has its gate lifted over vdd while its
+  drain is still low, about 100 ns after the supply ramp (59 mV over at tt, 65 mV at ss_cold and 9 mV at ff_hot,
+  power-up bench, schematic).
+- At each hold start Minput and Mbottom of the bootstrap are both on for about 1.5 ns and pull vin toward vss through
+  the 1 kΩ source (1.2 V fell to 0.38 V at tt, function bench, schematic). The held value is not affected, because
+  S2 has already opened, but the source that drives vin sees a pulse of about 0.8 mA.
+- Only the core of S1, the switches and Cs is drawn. The phase generator, op-amp, trim DAC and bias are simulated as
+  schematics with junction areas and estimated wire loads.
+- The noise figures are estimates from .noise, as described above.
