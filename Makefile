@@ -5,7 +5,7 @@ LAYOUT = build/layout
 CROSSINGS = slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 CROSSING_BENCHES = function settle thd feedthrough loop noise supply startup stress
 
-.PHONY: deps test demo signoff ron crossings layout layout-png clean
+.PHONY: deps test demo signoff ron crossings layout layout-png model logic flow datasheet clean
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,18 @@ crossings: deps layout
 
 ron:
 	$(PYTHON) -m ebesh.alpha
+
+model: deps layout
+	signoff sim $(CONFIG) model_settle model_thd --corner tt,ss_cold,ff_hot --out build/model
+
+logic:
+	$(PYTHON) -m ebesh.logic build/ctrl/logic
+
+flow:
+	$(PYTHON) flow/run.py build/ctrl/flow
+
+datasheet: deps layout-png
+	$(PYTHON) -m ebesh.datasheet build/signoff/ebesh doc/datasheet
 
 layout:
 	$(PYTHON) layout/core.py $(LAYOUT)/ebesh_core.gds

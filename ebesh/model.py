@@ -26,14 +26,16 @@ SOURCE_OHM = 1e3
 PERIOD = 500e-9
 HALF = PERIOD / 2
 
-# sampling network: three periods to wake the phase rails, then one level a period. Near Nyquist each sample
-# follows one near its mirror about vcm, and the end of the track remembers the direction of the step, so a
-# level is fitted only after its mirror (vcm itself after both neighbours).
+# sampling network: three periods to wake the phase rails, then one level a period. Each level is fitted after
+# its mirror about vcm, as near Nyquist, and vcm after both of its neighbours.
 WARMUP = 3
 ORDER = (0.6, 1.0, 0.6, 0.8, 1.0, 0.8, 0.4, 1.2, 0.4)
 FITTED = (1, 2, 3, 5, 7, 8)
 DRIVE_DELAY = 10e-9
-TRACK_NEAR = 0.02
+# a small step late in each track, so the fitted time constant is that of the settled switch at the level
+PROBE_DELAY = 150e-9
+PROBE_STEP = 0.005
+PROBE_SKIP = 4e-9
 RETURN_DELAY = 50e-9
 CS_STEP = 0.01
 CS_STEP_DELAY = 150e-9
@@ -171,10 +173,12 @@ def sampling_deck(header, netlist, vcm):
         start = index * PERIOD
         if index:
             source += [(start - 100e-9, source[-1][1]), (start - 99e-9, level)]
+        source += [(start + PROBE_DELAY, level), (start + PROBE_DELAY + 1e-9, level + PROBE_STEP)]
+        held = level + PROBE_STEP
         fall = start + HALF
-        drive += [(fall + DRIVE_DELAY, vcm), (fall + DRIVE_DELAY + 1e-9, level),
-                  (fall + CS_STEP_DELAY, level), (fall + CS_STEP_DELAY + 1e-9, level + CS_STEP),
-                  (start + PERIOD + RETURN_DELAY, level + CS_STEP), (start + PERIOD + RETURN_DELAY + 1e-9, vcm)]
+        drive += [(fall + DRIVE_DELAY, vcm), (fall + DRIVE_DELAY + 1e-9, held),
+                  (fall + CS_STEP_DELAY, held), (fall + CS_STEP_DELAY + 1e-9, held + CS_STEP),
+                  (start + PERIOD + RETURN_DELAY, held + CS_STEP), (start + PERIOD + RETURN_DELAY + 1e-9, vcm)]
     stop = (WARMUP + len(ORDER)) * PERIOD
     return "\n".join([
         "* ebesh model, sampling network",
@@ -332,18 +336,17 @@ def fit_sampling(data, vdd):
         losses.append((fall - rise) - (sampled - on))
         delays.append(hold - fall)
 
-        # the small-signal end of the track, where the lag at the sampling instant is set
-        tracking = (times >= on + 0.5e-9) & (times <= sampled - 0.2e-9)
-        close = np.nonzero(tracking & (np.abs(plate - level) < TRACK_NEAR))[0]
-        if not len(close):
-            raise ValueError(f"track at {level:g} V never comes within {TRACK_NEAR * 1e3:g} mV")
-        window = tracking & (times >= times[close[0]])
+        # the small step late in the track, where the lag at the sampling instant is set
+        # The plate's own parasitic takes the first half of the step within a nanosecond, so the fit starts later,
+        # and it ends before the falling clock kicks the plate.
+        window = (times >= rise + PROBE_DELAY + PROBE_SKIP) & (times <= min(sampled, fall) - 0.5e-9)
         try:
             fitted = alpha_law.fit_settling(times[window], plate[window])
         except ValueError as error:
             raise ValueError(f"track at {level:g} V: {error}") from None
-        if abs(fitted.final - level) > 0.02:
-            raise ValueError(f"track at {level:g} V settles to {fitted.final:.4f} V")
+        if abs(fitted.final - level - PROBE_STEP) > 0.1 * PROBE_STEP or abs(fitted.final - fitted.initial) < 0.05 * PROBE_STEP:
+            raise ValueError(f"track at {level:g} V moves from {fitted.initial:.5f} to {fitted.final:.5f} V "
+                             f"on a step of {PROBE_STEP * 1e3:g} mV")
         taus.setdefault(level, []).append(fitted.tau)
 
         # charge that the inn source gives x, and the capacitance from the 10 mV step of the drive

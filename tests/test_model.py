@@ -148,9 +148,11 @@ def synthetic_sampling(taus, pedestals, cs=1.6e-12, vdd=1.8, step=0.05e-9):
         start = index * model.PERIOD
         tau = taus.get(level, 2e-9)
         track = (times >= start + 3e-9) & (times < start + model.HALF + 1.5e-9)
-        plate[track] = level + (previous - level) * np.exp(-(times[track] - start - 3e-9) / tau)
+        plate[track] = level + (previous - level) * np.exp(-(times[track] - start - 3e-9) / 0.3e-9)
+        probe = track & (times >= start + model.PROBE_DELAY + 1e-9)
+        plate[probe] += model.PROBE_STEP * (1 - np.exp(-(times[probe] - start - model.PROBE_DELAY - 1e-9) / tau))
         hold = (times >= start + model.HALF + 1.5e-9) & (times < start + model.PERIOD)
-        plate[hold] = level
+        plate[hold] = level + model.PROBE_STEP
         previous = level
         fall = start + model.HALF
         # a charge pulse into x at the hold start and the 10 mV capacitance step later
