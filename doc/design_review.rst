@@ -70,7 +70,8 @@ the bench or test that covers each case now, or says that the part is not built 
      - misses logic_failures
      - Asynchronous clear of the register. The bit counter clears while csn is high, and the register loads at
        the csn rise that ends a full frame.
-     - not built yet (logic)
+     - logic bench (tb/ebesh_ctrl_tb.sv): a write of −3 right after a reset is read back and held by the model,
+       row logic_failures; reset test, row logic_unknowns
    * - R9
      - The trim bench makes 90 runs and dominates CI time.
      - degrades CI time
@@ -89,16 +90,18 @@ the bench or test that covers each case now, or says that the part is not built 
      - The trim register loads at the csn rise that also clears the bit counter, so late register bits can
        miss the load. The flow treats sclk as the only clock and leaves the csn-clocked flops untimed.
      - wrong production trim
-     - Hold the full-frame flag until the first sclk edge of the next frame, and declare csn as a clock in the
-       flow's constraints.
-     - not built yet (logic), listed as pending
+     - The full-frame flag is updated on every sclk edge and never cleared by csn, so it is steady at the csn
+       rise (see R13), and csn is declared as a clock in the flow's constraints.
+     - flow/constraint.sdc declares csn as a clock, so the paths from the flag and the shift register to the
+       trim register are timed in rows flow_setup_slow to flow_hold_fast; the logic bench writes and reads
+       back all 32 patterns
    * - C3
      - A 5-bit frame has no read or write bit, so reading the code back ends a full frame and loads the bits that
        were shifted in while reading.
      - wrong production trim
      - Start each frame with a read/write bit and load only after a full write frame. The logic bench checks
        that a read leaves the code unchanged.
-     - not built yet (logic), listed as pending
+     - logic bench: every written pattern is read back and checked again after the read, row logic_failures
    * - C4
      - In the loop bench the only DC path runs from vout to inn, so every held level settles at vcm and the
        sweep repeats the 0.8 V case.
@@ -135,7 +138,9 @@ the bench or test that covers each case now, or says that the part is not built 
      - false pass on logic_failures
      - The flag is updated on every sclk edge, set only by the sixth edge of a write frame. The bit counter
        saturates, and rst_n clears the flag, the counter and the shift register.
-     - not built yet (logic)
+     - logic bench: frames of 0, 1, 5, 7 and 14 sclk edges after a write, and a reset followed by an empty
+       frame, row logic_failures. The planted fault that clears the flag only at the next frame's first edge
+       is caught there
    * - R14
      - The stress deck kept a 10 ps step ceiling over all of its 4 µs, the longest run in CI, and the
        extracted core makes every step dearer.

@@ -209,8 +209,59 @@ frame that is shorter or longer than six bits. rst_n clears the register to code
 
 ### Serial port timing
 
-The table gives the setup, hold and pulse-width requirements of sdi, sclk, csn and rst_n, and the delay of sdo, as
-timed by the flow at its slow and fast corners.
+sdi is taken on the rising edge of sclk, and sdo changes on the falling edge, so the host reads sdo at rising
+edges 2 to 6 of a read frame. Outside the data bits of a read frame sdo is low. The host must keep to these rules.
+The flow's constraints (flow/constraint.sdc) time tighter values than these, with the 5 % derate, at the slow
+(ss, −40 °C, 1.6 V) and fast (ff, −40 °C, 1.95 V) Liberty corners of sky130_fd_sc_hd.
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| sclk frequency | | 20 | MHz |
+| sclk high and low time | 25 | | ns |
+| csn fall to the first rising sclk edge | 10 | | ns |
+| last falling sclk edge to the csn rise | 10 | | ns |
+| csn high between frames | 20 | | ns |
+| sdi setup and hold at the rising sclk edge | 5 | | ns |
+| sdo valid after the falling sclk edge, 50 fF load | | 15 | ns |
+| rst_n low time | 20 | | ns |
+| rst_n edge after the csn rise and before the csn fall | 10 | | ns |
+
+sclk must be low whenever csn is high. A frame with other than six rising sclk edges loads nothing, and neither
+does a read frame, so an interrupted write leaves the previous code in place.
+
+## Real-number model
+
+model/ebesh_th.sv is a real-number SystemVerilog model of the macro with the ports of ebesh_th, run here in Icarus
+Verilog. It reads its parameters from a file named by the plusarg `+ebesh_params=FILE` and stops with an error if
+any is missing or malformed. In track the input plate follows vin by v ← α·v + (1 − α)·vin over each time step of
+0.1 ns, with α = exp(−step/τ(vin)), which over a whole track gives v(n) = α·v(n−1) + (1 − α)·vin and also the lag
+of the plate behind a moving input. τ is interpolated between five input levels. When clk falls the sample is
+taken, and after a delay for the phase gap the output moves from its parked level vcm + offset(code) toward
+
+vhold = vcm + gain·(v − vcm) + pedestal(v) − pedestal(vcm) + offset(code),
+
+in a ramp at the slew rate to a knee near vhold (past it when the hold loop overshoots), then with the hold time
+constant, and with a slow tail on top. The tail comes from the op-amp's filtered bias lines, which the output step
+kicks and which recover over a few hundred ns, and it sets most of the difference between a sample held at
+2 MS/s and at 0.5 MS/s. The model has no noise, droop or supply dependence.
+
+`python3 -m ebesh.model` fits the parameters of one corner from three simulations of that corner, each with the
+corner's models and netlist, and writes them to params.txt in the run folder. No parameter is typed in.
+
+| parameter | from |
+|---|---|
+| τ at 0.4, 0.6, 0.8, 1.0 and 1.2 V | the sampling network alone (phase generator and extracted core, vout and inn held by the testbench): a 5 mV step of vin late in the track, each level reached from its mirror about vcm, fitted as one exponential by ebesh/alpha.py |
+| pedestal at the same levels, Cs | the same run: the charge that the source holding inn gives x over the hold start, over Cs, and Cs from a 10 mV step of the held vout |
+| phase delays | the same run: clock edges to p1, p1e and p2 |
+| static gain, slew rate, knee, hold time constant and tail, for rising and falling steps | the op-amp, trim DAC and bias in the hold configuration, with eight Cs units flipped across the op-amp and the 4 pF load, and a step of ±0.4 V inserted behind Cs |
+| offset of each of the 31 codes | the whole macro with its input at vcm: held offsets at codes 0, −8 and +8 and the parked sweep of all codes, scaled to the held output as the trim bench does |
+
+The model_settle bench fits the parameters, runs the model on the step of the settling row (a copy at 2 MS/s and a
+copy at 0.5 MS/s), runs the transistor deck of that row itself, and prints the difference of the two settling
+errors (row model_agreement) and the model's own error (project row model_settling). The model_thd bench fits the
+parameters again and runs the model on a coherent record of 1024 samples of a 0.8 Vpp tone of 497 cycles
+(970.703 kHz). The 968.75 kHz tone of the thd row would be 496 cycles, which shares the factor 16 with 1024, so the
+record would repeat every 64 points and its harmonics would fold onto each other.
 
 ## Sampling switch on-resistance
 
