@@ -96,15 +96,16 @@ XE3 steer3 trim3 sink3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.2
 XP3 trimp positive steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 XN3 trimn trim4 steer3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 
-* dump to vdd while the bit is low
+* dump to the inner rail while the bit is low
 * a sink must keep a dc path with its bit off, because at power-up the forming channels of its long gates lift an isolated drain node volts over vdd
-XV0 vdd trim0 sink0 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
-XV1 vdd trim1 sink1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
-XV2 vdd trim2 sink2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
-XV3 vdd trim3 sink3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+* the switches return to inner and not to vdd, because the same channels push current back out through them, which held a drain tied to vdd a few mV over it
+XV0 inner trim0 sink0 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XV1 inner trim1 sink1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XV2 inner trim2 sink2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XV3 inner trim3 sink3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 
 * sign inverter on an inner rail
-* positive stays 70 mV under vdd, because trimp moving under XP0 to XP3 kicks it, and a kick at vdd overstresses XI1 and XI2
+* positive stays 75 mV or more under vdd, because trimp moving under XP0 to XP3 kicks it, and a kick at vdd overstresses XI1 and XI2
 XF1 vdd inner vss sky130_fd_pr__res_high_po W=0.35 L=9.5 mult=1 m=1 $ 10 kohm
 XF2 inner fall1 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1 $ 250 kohm in five, about 7 uA
 XF3 fall1 fall2 vss sky130_fd_pr__res_high_po W=0.35 L=47.5 mult=1 m=1
@@ -115,6 +116,10 @@ XC2 inner vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 mult=1 m=1 $ 0.46 pF hol
 XI1 positive trim4 inner vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.00875 nrs=0.00875 sa=0 sb=0 sd=0 mult=1 m=1 $ holds positive against the channels of XP0 to XP3
 XI2 positive trim4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 XC1 positive vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 mult=1 m=1 $ 0.13 pF, holds positive against trimp coupling through XP0 to XP3
+
+* unit lift at power-up
+* XC3 couples the supply ramp into unit and leaves it near 0.3 V, because just after the ramp the forming channels of the replica pair push ra up to 80 mV over vdd while XR7 is still off, and the drain of XR7a must be clear of vss by then
+XC3 unit vdd sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 mult=1 m=1 $ 0.13 pF
 
 * wire loads
 cw_vcm vcm vss 5f
