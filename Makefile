@@ -5,7 +5,7 @@ LAYOUT = build/layout
 CROSSINGS = slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 CROSSING_BENCHES = function settle thd feedthrough loop noise supply startup stress
 
-.PHONY: deps test demo signoff ron crossings layout layout-png model logic flow datasheet clean
+.PHONY: deps test demo signoff ron crossings layout layout-png model logic flow datasheet results clean
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -16,8 +16,8 @@ test: deps
 demo: deps layout
 	signoff sim $(CONFIG) function --corner tt --out $(DEMO)/function
 	signoff sim $(CONFIG) thd --corner tt --out $(DEMO)/thd
-	$(PYTHON) -m ebesh.plots held $(DEMO)/thd/spec/thd/tt/held.txt $(DEMO)/held_output.png --title "thd bench at tt, schematic"
-	$(PYTHON) -m ebesh.plots spectrum $(DEMO)/thd/spec/thd/tt/held.txt $(DEMO)/held_spectrum.png --title "thd bench at tt, schematic, 64 held samples"
+	$(PYTHON) -m ebesh.plots held $(DEMO)/thd/spec/thd/tt/held.txt $(DEMO)/held_output.png --title "thd bench at tt, extracted core"
+	$(PYTHON) -m ebesh.plots spectrum $(DEMO)/thd/spec/thd/tt/held.txt $(DEMO)/held_spectrum.png --title "thd bench at tt, extracted core, 64 held samples"
 
 signoff: layout
 	signoff run signoff/ebesh_core.toml
@@ -40,8 +40,15 @@ logic:
 flow:
 	$(PYTHON) flow/run.py build/ctrl/flow
 
+RUN = build/signoff/ebesh
+SOURCES = --netlist "extracted core" --source model_settle="model and extracted core" --source model_thd=model \
+	--source logic=Icarus --source flow="OpenROAD flow"
+
+results:
+	$(PYTHON) -m ebesh.results $(RUN)/spec/values.csv $(SOURCES)
+
 datasheet: deps layout-png
-	$(PYTHON) -m ebesh.datasheet build/signoff/ebesh doc/datasheet
+	$(PYTHON) -m ebesh.datasheet $(RUN) doc/datasheet
 
 layout:
 	$(PYTHON) layout/core.py $(LAYOUT)/ebesh_core.gds

@@ -68,7 +68,29 @@ def limit(row):
     return " and ".join(parts) or "reported"
 
 
-def table(rows, values, kinds, corners=CORNERS):
+def label(row, kinds, sources=None, netlist=None):
+    """What a row's figure comes from: the bench's own source if given, else the netlist, else signoff's kind."""
+    bench = row.get("figure", "").split(".")[0]
+    if sources and bench in sources:
+        return sources[bench]
+    if netlist and kinds.get(row["name"]):
+        return netlist
+    return "/".join(sorted(kinds.get(row["name"], [])))
+
+
+def parse_sources(pairs):
+    sources = {}
+    for pair in pairs:
+        bench, separator, text = pair.partition("=")
+        if not separator or not bench or not text:
+            raise ValueError(f"source {pair!r} is not BENCH=TEXT")
+        if bench in sources:
+            raise ValueError(f"source of bench {bench} given twice")
+        sources[bench] = text
+    return sources
+
+
+def table(rows, values, kinds, corners=CORNERS, sources=None, netlist=None):
     lines = ["| row | limit | unit | " + " | ".join(corners) + " | status |", "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
         found = values.get(row["name"], {})
@@ -89,7 +111,7 @@ def table(rows, values, kinds, corners=CORNERS):
             status = "stretch, " + ("missed" if missed else "met") if ("min" in row or "max" in row) else "reported"
         else:
             status = "missed" if missed else "met"
-        kind = "/".join(sorted(kinds.get(row["name"], []))) or ""
+        kind = label(row, kinds, sources, netlist) if found else ""
         status += f" ({kind})" if kind else ""
         lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
@@ -101,17 +123,21 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/ebesh.toml")
     parser.add_argument("--corners", default=",".join(CORNERS), help="columns of the table, with commas between them")
     parser.add_argument("--ran", action="store_true", help="only the rows that have a figure")
+    parser.add_argument("--source", action="append", default=[], metavar="BENCH=TEXT",
+                        help="what the figures of a bench come from, for example model_thd=model")
+    parser.add_argument("--netlist", help="what every other figure comes from, in place of signoff's netlist kind")
     args = parser.parse_args(argv)
     corners = tuple(name for name in args.corners.split(",") if name)
     try:
         rows = read_rows(args.config)
         values, kinds = read_values(args.values, corners)
+        sources = parse_sources(args.source)
     except ValueError as error:
         print(f"ebesh.results: {error}", file=sys.stderr)
         return 1
     if args.ran:
         rows = [row for row in rows if row["name"] in values]
-    print(table(rows, values, kinds, corners))
+    print(table(rows, values, kinds, corners, sources, args.netlist))
     return 0
 
 

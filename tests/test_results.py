@@ -94,3 +94,19 @@ def test_ran_keeps_only_rows_with_figures(files, capsys):
     assert results.main(["values.csv", "--config", "config.toml", "--ran"]) == 0
     text = capsys.readouterr().out
     assert "| thd |" in text and "| park |" not in text
+
+
+def test_sources_name_what_each_figure_comes_from(files):
+    rows = results.read_rows("config.toml")
+    text = results.table(rows, *results.read_values("values.csv"), sources={"loop": "model"}, netlist="extracted core")
+    assert "| phase_margin | ≥ 60 | deg | 74.5 |  | 68.1 | met (model) |" in text
+    assert "missed (extracted core)" in text
+    assert "| park | ≥ 45 |" in text and "not run |" in text
+
+
+def test_garbled_sources_fail(files):
+    with pytest.raises(ValueError, match="BENCH=TEXT"):
+        results.parse_sources(["loop"])
+    with pytest.raises(ValueError, match="twice"):
+        results.parse_sources(["loop=model", "loop=schematic"])
+    assert results.main(["values.csv", "--config", "config.toml", "--source", "=model"]) == 1

@@ -29,76 +29,74 @@ which gives a gain of one with no capacitor ratio.
 
 ## Results
 
-The table gives the worst figure of each row at each corner from the CI run of commit 34eac85 on 2026-12-23
-(`.ci/run` in a fresh clone, `signoff run signoff/ebesh.toml`). It was written by `python3 -m ebesh.results
-build/signoff/ebesh/spec/values.csv` from that run, with "extracted core" put in place of signoff's "schematic" in
-the status column. Every bench of that run simulates the Magic extraction of the drawn core (ebesh_bootsw,
-ebesh_switches and ebesh_capsamp with their wiring and coupling capacitance) together with the schematics of the
-phase generator, op-amp, trim DAC and bias, which carry junction areas and estimated wire loads. A reported row
-gives the range over its runs. The last five rows are the project's own.
+The table gives the worst figure of each row at each corner from the CI run of commit aca3541 on 2026-12-23
+(`.ci/run` in a fresh clone), written by `make results` from that run's folder. Every analog bench of that run
+simulates the Magic extraction of the drawn core (ebesh_bootsw, ebesh_switches and ebesh_capsamp with their wiring
+and coupling capacitance) together with the schematics of the phase generator, op-amp, trim DAC and bias, which
+carry junction areas and estimated wire loads. The model rows use parameters that the same run fitted at the same
+corner. A reported row gives the range over its runs. The last six rows are the project's own. Every row held in
+that run, and its check failed only on five entries of signoff/pending under which nothing failed any more, which
+were removed after it. The three planted faults of signoff/ebesh.toml were caught, and signoff/ebesh_core.toml
+ended SIGNOFF PASS.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 2 | mV | 0.2476 |  |  | met (extracted core) |
-| function | ≤ 2 | mV | 0.2476 | 0.2624 | 0.3108 | met (extracted core) |
-| settling | ≤ 0.2 | mV | 0.05475 | 0.009138 | 0.03283 | met (extracted core) |
-| gain_error | reported | % | -0.07743 | -0.06891 | -0.097 | reported (extracted core) |
-| thd | ≤ -66 | dBc | -81.5 | -70.03 | -83.73 | met (extracted core) |
+| function_tt | ≤ 2 | mV | 0.2443 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2443 | 0.2618 | 0.3133 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.0497 | 0.006661 | 0.03281 | met (extracted core) |
+| gain_error | reported | % | -0.07738 | -0.06893 | -0.097 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -81.06 | -70.04 | -83.71 | met (extracted core) |
 | feedthrough | ≤ -72 | dB |  |  | -111.3 | met (extracted core) |
-| offset | ≤ 3 | mV | 0.3059 | 0.5814 | 0.9392 | met (extracted core) |
-| offset_untrimmed | reported | mV | 0.9406 to 6.538 | 0.9779 to 6.741 | 0.4384 to 6.035 | reported (extracted core) |
-| trim_step | ≤ 0.8 | mV | 0.7207 |  |  | met (extracted core) |
-| trim_step_corners | ≤ 0.8 | mV | 0.7207 | 0.7145 | 0.7452 | stretch, met (extracted core) |
-| trim_span | reported | mV | 8.202 to 9.961 | 7.857 to 9.759 | 8.621 to 10.33 | reported (extracted core) |
+| offset | ≤ 3 | mV | 0.3105 | 0.5245 | 0.9332 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.9385 to 6.533 | 0.9756 to 6.736 | 0.4366 to 6.03 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.6902 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.6902 | 0.6806 | 0.7145 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.083 to 9.884 | 7.752 to 9.733 | 8.479 to 10.21 | reported (extracted core) |
 | noise | ≤ 120 | uV | 92.96 | 87.49 | 99.87 | met (extracted core) |
-| phase_margin | ≥ 60 | deg | 74.32 | 79.57 | 67.92 | met (extracted core) |
-| supply_current | ≤ 400 | uA | 294 |  |  | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.33 | 79.61 | 67.92 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 293.8 |  |  | met (extracted core) |
 | startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
-| gate_stress | ≥ 0 | mV | -0 | 0 | 0 | met (extracted core) |
-| model_agreement | ≤ 0.05 | mV |  |  |  | not run |
-| thd_model | ≤ -72 | dBc |  |  |  | not run |
-| logic_failures | ≤ 0 |  |  |  |  | not run |
-| logic_unknowns | ≤ 0 |  |  |  |  | not run |
-| flow_setup_slow | ≥ 0 | ns |  |  |  | not run |
-| flow_setup_fast | ≥ 0 | ns |  |  |  | not run |
-| flow_hold_slow | ≥ 0 | ns |  |  |  | not run |
-| flow_hold_fast | ≥ 0 | ns |  |  |  | not run |
-| flow_violations | ≤ 0 |  |  |  |  | not run |
+| gate_stress | ≥ 0 | mV | 45.64 | 32.67 | 56.62 | met (extracted core) |
+| model_agreement | ≤ 0.05 | mV | 0.003349 | 0.0003594 | 0.02202 | met (model and extracted core) |
+| thd_model | ≤ -72 | dBc | -80.54 | -70.77 | -81.98 | stretch, missed (model) |
+| logic_failures | ≤ 0 |  | 0 |  |  | met (Icarus) |
+| logic_unknowns | ≤ 0 |  | 0 |  |  | met (Icarus) |
+| flow_setup_slow | ≥ 0 | ns | 4.159 |  |  | met (OpenROAD flow) |
+| flow_setup_fast | ≥ 0 | ns | 4.85 |  |  | met (OpenROAD flow) |
+| flow_hold_slow | ≥ 0 | ns | 0.723 |  |  | met (OpenROAD flow) |
+| flow_hold_fast | ≥ 0 | ns | 0.217 |  |  | met (OpenROAD flow) |
+| flow_violations | ≤ 0 |  | 0 |  |  | met (OpenROAD flow) |
 | startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
-| powerup_stress | ≥ 0 | mV | -59.1 | -64.95 | -8.86 | missed (extracted core) |
-| park_margin | ≥ 45 | deg | 70.89 | 66.51 | 63.21 | met (extracted core) |
+| powerup_stress | ≥ 0 | mV | 14.13 | 12.55 | 19.5 | met (extracted core) |
+| park_margin | ≥ 45 | deg | 70.9 | 66.56 | 63.21 | met (extracted core) |
 | loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
 | noise_operating_point | ≤ 10 | mV | 0.6372 | 0.6042 | 0.6784 | met (extracted core) |
+| model_settling | ≤ 0.2 | mV | 0.04635 | 0.00702 | 0.05483 | met (model and extracted core) |
 
 The noise figure is an estimate from .noise in hold plus the noise of the charge that S2 leaves on the plate in
 track, since ngspice has no periodic noise analysis and its devices are silent in transient. The trim rows are the
 worst of 30 fixed-seed mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its own draw, and
-the step and span are those of the held output. The rows of the model, the logic and its flow have no bench yet,
-and they stand in signoff/pending.
+the step and span are those of the held output. thd_model is a stretch row: at ss_cold the model gives −70.8 dBc and
+the transistors' 64-point record −70.0 dBc, so the miss is the circuit's, set by the rise of S1's on-resistance
+with the input level.
 
-gate_stress reads 0 mV because the dump switches of the trim DAC (XV0 to XV3), whose gates rest at vss while their
-sources sit at vdd, see exactly the supply, and the enable switches XE0 to XE3 beside them are 2.3 to 4.0 mV inside
-it. The worst device of the drawn core is Mlaten of the bootstrap, 45.6 mV inside the supply at tt, 32.7 mV at
-ss_cold and 56.6 mV at ff_hot (stress bench, same run). powerup_stress misses at every corner and stands in
-signoff/pending: the replica mirror XR7a of the trim DAC has its gate lifted over vdd about 100 ns after the supply
-ramp.
+The worst gate stress of the macro is now in the drawn core: Mlaten of the bootstrap, 45.6 mV inside the supply at
+tt, 32.7 mV at ss_cold and 56.6 mV at ff_hot. The trim DAC's dump switches return to its inner rail, which took them
+off the supply, and a 0.13 pF MIM from the trim unit to vdd keeps the replica mirror XR7a inside the supply at
+power-up (doc/failures/trimdac_replica_power_up.md).
 
 The extracted core costs THD at the slow corner, −70.0 dBc at ss_cold against −78.7 dBc on the schematic with HD2
-dominant, and the held error of the function row rose from 0.05 to 0.25 mV at tt, still far below its limit. The
-feedthrough row, −111.3 dB at ff_hot, now holds the coupling of the drawn wiring. signoff/ebesh_core.toml, in the
-same run, passed DRC, LVS and its coupling row (0.0038 fF at tt, 0.033 fF at ss_cold and 0.0024 fF at ff_hot
-against 0.12 fF), and its planted layout fault read 0.71 fF, so that configuration ended SIGNOFF PASS.
+dominant, and the held error of the function row rose from 0.05 to 0.25 mV at tt, still far below its limit.
+signoff/ebesh_core.toml passed DRC, LVS and its coupling row (0.0038 fF at tt, 0.033 fF at ss_cold and 0.0024 fF
+at ff_hot against 0.12 fF), and its planted layout fault read 0.71 fF.
 
-doc/crossings.md gives the four crossings of the ranges, on the schematic and on the extracted core.
+doc/datasheet.md is the macro's reference manual, with the datasheet's curves in doc/datasheet/, drawn by `make
+datasheet` from the same run. doc/crossings.md gives the four crossings of the ranges, on the schematic and on the
+extracted core.
 
-![held output](doc/held_output.png)
+![spectrum of the held samples at the worst corner](doc/datasheet/held_spectrum_worst.png)
 
-![spectrum of the held samples](doc/held_spectrum.png)
-
-Both plots come from the thd bench at tt of the first cut's CI run (commit f89b896, schematic) and were drawn by
-`python3 -m ebesh.plots`, and they were not redrawn from the extracted core. The spikes on vin are the charge that
-the bootstrap and Cs draw through the 1 kΩ source at each track start. vout rests at vcm in track, where the
-op-amp is parked, and carries the sample in hold.
+![held offset before and after trim](doc/datasheet/offset_trim.png)
 
 ## Where the design departs from its plan
 
@@ -122,8 +120,9 @@ every other failure met on the way.
 
 ## Getting started
 
-The project needs the `signoff` command, ngspice, Python 3.11 with numpy and matplotlib, and the SKY130 PDK under
-PDK_ROOT. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
+The project needs the `signoff` command, ngspice, Icarus Verilog (iverilog and vvp), the OpenROAD flow scripts
+under FLOW_HOME with OpenROAD and Yosys, Magic, netgen, KLayout, Python 3.11 with numpy and matplotlib, and the
+SKY130 PDK under PDK_ROOT. `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending.
 
 | command | does |
@@ -135,6 +134,10 @@ SIGNOFF OPEN means that everything that failed stands on the list of open items,
 | `make signoff` | draws the core, then runs both configurations whole: DRC, LVS and the coupling row of the core, and every bench at every corner (about 20 minutes on 8 cores) |
 | `make crossings` | runs the benches at the four crossings of the ranges, outside CI (doc/crossings.md) |
 | `make ron` | prints the Ron budget of the sampling switches for each corner |
+| `make model` | fits the model at the three corners and runs model_settle and model_thd into build/model/ |
+| `make logic` | runs the Icarus bench of ebesh_ctrl around the model and the reset test into build/ctrl/logic/ |
+| `make flow` | runs the stock OpenROAD flow of ebesh_ctrl on sky130hd into build/ctrl/flow/ and prints its slacks and violations |
+| `make datasheet` | redraws the datasheet's plots in doc/datasheet/ from the run folder of `make signoff` (build/signoff/ebesh) |
 
 The layout needs the klayout Python module (pip's klayout, in requirements.txt), Magic and netgen, which signoff
 calls. CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on
@@ -148,10 +151,14 @@ signoff/ebesh_core.toml and signoff/ebesh.toml, and prints signoff/pending and t
 | benches/ | ngspice decks, one per bench, with shared sources (fixture.spice) |
 | layout/ | the klayout.db script that draws ebesh_core (core.py), its device shapes (devices.py) and the render of the picture (render.py) |
 | crossings/ | the configuration that adds the four crossings of the ranges as corners |
-| ebesh/ | Python product code: Ron budget and α extraction (alpha.py), THD and feedthrough (spectrum.py), trim procedure (trim.py), gate stress (stress.py), plots and bench times |
+| model/ | the real-number SystemVerilog model ebesh_th.sv and its two Icarus benches (the settling step and the 1024-point record) |
+| rtl/ | ebesh_ctrl.sv, the trim register and its serial port |
+| tb/ | the self-checking Icarus bench of ebesh_ctrl around the model, and the reset test |
+| flow/ | the script, design configuration and constraints of the stock OpenROAD flow for ebesh_ctrl |
+| ebesh/ | Python product code: Ron budget and α extraction (alpha.py), THD and feedthrough (spectrum.py), trim procedure (trim.py), gate stress (stress.py), model fits and benches (model.py), logic bench runner (logic.py), datasheet plots (datasheet.py), plots and bench times |
 | signoff/ | the configurations ebesh.toml (the macro) and ebesh_core.toml (the drawn core), the locked limits, and the open items (pending) |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, crossings, design failure notes (doc/failures/), plots, the layout picture |
+| doc/ | the datasheet (datasheet.md) with its plots (datasheet/), design review table, crossings, design failure notes (doc/failures/), the layout picture |
 
 ## Blocks
 
@@ -181,26 +188,30 @@ signoff/ebesh_core.toml and signoff/ebesh.toml, and prints signoff/pending and t
 
 ## Testbenches
 
-Each bench is a plain ngspice deck in benches/ or a command of ebesh/, run by signoff at the corners of its rows.
-A deck runs as it is with `signoff sim signoff/ebesh.toml BENCH --corner tt`. The times are the sums of the runs in
-the CI run of commit 34eac85 on 8 cores, from the run folders of that run (`python3 -m ebesh.times`). The whole
-`.ci/run` took about 16 minutes, 860 s of it in the specification check of signoff/ebesh.toml and under a minute in
-signoff/ebesh_core.toml.
+Each bench is a plain ngspice deck in benches/ or a command of ebesh/, model/, tb/ or flow/, run by signoff at the
+corners of its rows. A deck runs as it is with `signoff sim signoff/ebesh.toml BENCH --corner tt`. The times are the
+sums of the runs in the CI run of commit aca3541 on 8 cores, from the run folders of that run (`python3 -m
+ebesh.times`). The whole `.ci/run` took about 25 minutes, 1055 s of it in the specification check of
+signoff/ebesh.toml and 188 s in its three planted faults, while two other jobs shared the machine.
 
 | bench | form | measures | runs | time, s |
 |---|---|---|---|---|
-| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 44 |
-| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 114 |
-| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 253 |
-| feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 11 |
-| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 4105 |
-| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate | 3 | 12 |
-| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 101 |
+| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 61 |
+| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 148 |
+| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 329 |
+| feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 13 |
+| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 4561 |
+| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate | 3 | 13 |
+| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 121 |
+| model_settle | command | model parameters fitted from the sampling network, the op-amp in the hold configuration and the offset of every code, then the model's and the transistors' settling error on the step row | 3 | 373 |
+| model_thd | command | the same fits, then the model on a 1024-point record of 497 cycles at 2 MS/s | 3 | 279 |
+| logic | command | Icarus bench of ebesh_ctrl around the model, and the reset test | 1 | 2 |
+| flow | command | stock OpenROAD flow of ebesh_ctrl on sky130hd, OpenSTA at the slow and fast Liberty corners with a 5 % derate, routing and antenna violations | 1 | 78 |
 | core_coupling | deck | the core alone in hold, coupling from vin to x (signoff/ebesh_core.toml) | 3 | 1 |
-| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 7 |
-| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 111 |
-| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 210 |
-| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 774 |
+| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 9 |
+| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 151 |
+| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 304 |
+| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 782 |
 
 The loop and noise benches take the hold state's operating point through a noiseless 10 MΩ from vout to inn in
 series with the held level less vcm, since x and inn have no DC path of their own. Each prints the held output's
@@ -249,18 +260,37 @@ vss and 5 fF to vcm. The
 planted layout fault moves S1 between S5 and S2, next to x with no vss between them, and the coupling row reads
 0.71 fF.
 
-## Parts not built yet
+## Model
 
-The trim register ebesh_ctrl will start each serial frame with a read/write bit and load the register only after a
-full write frame, so that reading the code back leaves it unchanged. The register is cleared asynchronously by
-reset. The write flag is updated on every sclk edge, set by the sixth edge of a write frame and cleared by any
-other, the bit counter saturates, and csn is declared as a clock in the flow's constraints, so that the load is
-timed. The real-number model, its parameter fits and the datasheet follow with it.
+model/ebesh_th.sv is a real-number model of the macro with the ports of ebesh_th. In track the input plate follows
+v(n) = α·v(n−1) + (1 − α)·vin step by step, with α set by a track time constant that depends on the input level, and
+in hold the output moves from its parked level toward vcm + gain·(v − vcm) + pedestal(v) − pedestal(vcm) +
+offset(code), in a ramp at the slew rate, then with the hold time constant, with a slow tail on top. Its
+parameters at a corner are fitted by `python3 -m ebesh.model` from simulations of that corner in the same run: the
+sampling network alone (phase generator and extracted core) for the time constant and pedestal at five levels, the
+op-amp with its trim DAC and bias in the hold configuration for gain, slew, hold time constant and tail, and the
+macro at its input's mid-level for the offset of every code. The model_settle bench compares the model with the
+transistors on the settling error of the step row, and model_thd runs it on a 1024-point record of 497 cycles. The
+datasheet describes the fits.
+
+## Trim register
+
+rtl/ebesh_ctrl.sv holds the trim code and a 3-wire serial port. A frame is a read/write bit (high writes) and five
+data bits, MSB (the sign) first, and the register loads at the csn rise that ends a full write frame. A read frame,
+or a frame with other than six rising sclk edges, leaves it unchanged. The full-frame flag is rewritten on every
+rising sclk edge and is never cleared by csn, so it is steady when csn rises, and rst_n clears the register, the
+flag, the bit counter and the shift register. tb/ebesh_ctrl_tb.sv drives the register around the model and checks
+every code written, read back and held at the output, frames of 0, 1, 5, 7 and 14 edges, a reset followed by an
+empty frame and a write right after reset. tb/ebesh_ctrl_reset_tb.sv counts unknown outputs after reset.
+flow/run.py runs the stock OpenROAD flow on sky130hd with the slow and fast Liberty corners and csn declared as a
+clock, and times the routed block in OpenSTA one corner at a time with a 5 % derate. The serial port's timing rules
+are in the datasheet.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, with its reason. CI prints it.
-Besides the parts above it holds two faults of the circuit that are found and not mended: the power-up stress of
-the trim DAC's replica mirror, and the input pulled toward vss for about 1.5 ns at each hold start, where Minput
-and Mbottom of the bootstrap are both on (1.2 V fell to 0.38 V through the 1 kΩ source at tt, schematic). The held
-value is not affected by the second, because S2 has already opened.
+signoff/pending lists what is not met, with its reason, and CI prints it. It holds one fault of the circuit that is
+found and not mended: the input is pulled toward vss for about 1.5 ns at each hold start, where Minput and Mbottom
+of the bootstrap are both on (1.2 V fell to 0.445 V through the 1 kΩ source at tt, extracted core). The held value
+is not affected, because S2 has already opened. Three recorded attempts at reversing the bootstrap's clear and
+discharge each missed the gate stress or the THD row on the extracted core
+(doc/failures/bootstrap_hold_start_input_pull.md).

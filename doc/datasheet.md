@@ -119,8 +119,53 @@ The macro is verified at three corners, and the trim bench draws 30 fixed-seed m
 
 ## Electrical characteristics
 
-The table gives the worst figure of each row of the specification at each corner, with the run that made it and
-whether it comes from the extracted core, the schematic or the model.
+The table gives the worst figure of each row at each corner in the CI run of commit aca3541 on 2026-12-23 (`.ci/run` in a fresh clone), written by `make results` from that
+run's folder. A reported row gives the range over its runs, and the trim rows are the worst of 30 fixed-seed
+mismatch samples at each corner. "Extracted core" means the Magic extraction of ebesh_core with coupling
+capacitance, simulated together with the schematics of the phase generator, op-amp, trim DAC and bias, which carry
+junction areas and estimated wire loads. The model rows use parameters fitted in the same run at the same corner,
+and model_agreement compares the model with the extracted core. The last six rows are the project's own. The
+circuit of that commit is the one described here. The rows of signoff's check all held, and the run failed only on
+entries of the open-items list that nothing failed under any more, which were then removed.
+
+| row | limit | unit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_tt | ≤ 2 | mV | 0.2443 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2443 | 0.2618 | 0.3133 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.0497 | 0.006661 | 0.03281 | met (extracted core) |
+| gain_error | reported | % | -0.07738 | -0.06893 | -0.097 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -81.06 | -70.04 | -83.71 | met (extracted core) |
+| feedthrough | ≤ -72 | dB |  |  | -111.3 | met (extracted core) |
+| offset | ≤ 3 | mV | 0.3105 | 0.5245 | 0.9332 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.9385 to 6.533 | 0.9756 to 6.736 | 0.4366 to 6.03 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.6902 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.6902 | 0.6806 | 0.7145 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.083 to 9.884 | 7.752 to 9.733 | 8.479 to 10.21 | reported (extracted core) |
+| noise | ≤ 120 | uV | 92.96 | 87.49 | 99.87 | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.33 | 79.61 | 67.92 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 293.8 |  |  | met (extracted core) |
+| startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
+| gate_stress | ≥ 0 | mV | 45.64 | 32.67 | 56.62 | met (extracted core) |
+| model_agreement | ≤ 0.05 | mV | 0.003349 | 0.0003594 | 0.02202 | met (model and extracted core) |
+| thd_model | ≤ -72 | dBc | -80.54 | -70.77 | -81.98 | stretch, missed (model) |
+| logic_failures | ≤ 0 |  | 0 |  |  | met (Icarus) |
+| logic_unknowns | ≤ 0 |  | 0 |  |  | met (Icarus) |
+| flow_setup_slow | ≥ 0 | ns | 4.159 |  |  | met (OpenROAD flow) |
+| flow_setup_fast | ≥ 0 | ns | 4.85 |  |  | met (OpenROAD flow) |
+| flow_hold_slow | ≥ 0 | ns | 0.723 |  |  | met (OpenROAD flow) |
+| flow_hold_fast | ≥ 0 | ns | 0.217 |  |  | met (OpenROAD flow) |
+| flow_violations | ≤ 0 |  | 0 |  |  | met (OpenROAD flow) |
+| startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
+| powerup_stress | ≥ 0 | mV | 14.13 | 12.55 | 19.5 | met (extracted core) |
+| park_margin | ≥ 45 | deg | 70.9 | 66.56 | 63.21 | met (extracted core) |
+| loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
+| noise_operating_point | ≤ 10 | mV | 0.6372 | 0.6042 | 0.6784 | met (extracted core) |
+| model_settling | ≤ 0.2 | mV | 0.04635 | 0.00702 | 0.05483 | met (model and extracted core) |
+
+The noise row is an estimate from .noise and kT/C (see Noise). thd_model is a stretch row and gates nothing. It
+misses −72 dBc at ss_cold, where the model gives −70.8 dBc and the transistors' own 64-point record −70.0 dBc, so
+the miss is the circuit's and not the model's. The second harmonic dominates there, from the rise of S1's
+on-resistance with the input level (see Sampling switch on-resistance).
 
 ![held spectrum at the worst corner](datasheet/held_spectrum_worst.png)
 
@@ -256,6 +301,26 @@ corner's models and netlist, and writes them to params.txt in the run folder. No
 | static gain, slew rate, knee, hold time constant and tail, for rising and falling steps | the op-amp, trim DAC and bias in the hold configuration, with eight Cs units flipped across the op-amp and the 4 pF load, and a step of ±0.4 V inserted behind Cs |
 | offset of each of the 31 codes | the whole macro with its input at vcm: held offsets at codes 0, −8 and +8 and the parked sweep of all codes, scaled to the held output as the trim bench does |
 
+In the CI run of commit aca3541 the fits gave these parameters (model_settle bench, extracted core and
+schematics).
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ron1 + Ron2 at 0.4 / 1.2 V, Ω | 307 / 345 | 997 / 1103 | 311 / 350 |
+| pedestal at 0.4 / 1.2 V, mV | 2.71 / 2.30 | 2.72 / 2.38 | 2.34 / 1.81 |
+| Cs, pF | 1.600 | 1.808 | 1.406 |
+| clock fall to hold start, ns | 7.2 | 13.9 | 4.6 |
+| static gain | 1.00012 | 1.00006 | 1.00013 |
+| slew rate rising / falling, V/µs | 3.74 / 3.77 | 3.13 / 3.78 | 4.33 / 4.05 |
+| hold time constant rising / falling, ns | 12.7 / 17.2 | 20.0 / 12.5 | 4.0 / 14.8 |
+| tail rising / falling, share of the step | 2.5e−4 / 4.7e−4 | 1.8e−4 / 4.1e−4 | 3.0e−4 / 5.9e−4 |
+| tail time constant rising / falling, ns | 695 / 342 | 899 / 346 | 727 / 339 |
+
+The pedestal includes the injection of S2, S3 and S5 and is taken out again at vcm, where the offset of each code
+already holds it. The static gain is that of the op-amp's loop with Cs, and the gain error of the settle row
+(−0.07 to −0.10 %) comes mostly from the slope of the pedestal. In the same run the model's settling error was
+0.046, 0.007 and 0.055 mV at tt, ss_cold and ff_hot, against 0.050, 0.007 and 0.033 mV for the transistors.
+
 The model_settle bench fits the parameters, runs the model on the step of the settling row (a copy at 2 MS/s and a
 copy at 0.5 MS/s), runs the transistor deck of that row itself, and prints the difference of the two settling
 errors (row model_agreement) and the model's own error (project row model_settling). The model_thd bench fits the
@@ -287,6 +352,14 @@ to the budget above.
 
 | corner | least Ron1 + Ron2, Ω | greatest Ron1 + Ron2, Ω | swing, Ω | Ron1 + Ron2 at most, kΩ | Ron swing for −66 dBc, Ω |
 |---|---|---|---|---|---|
+| tt | 307 | 345 | 38 | 17.13 | 219.6 |
+| ss_cold | 997 | 1103 | 106 | 14.59 | 196.9 |
+| ff_hot | 311 | 350 | 38 | 19.37 | 246.7 |
+
+The fitted resistance is the track time constant over Cs less the 1 kΩ source, so it also holds the effect of the
+input plate's own parasitic capacitance. It is about a fourteenth of the settling budget at every corner. The swing
+meets the −66 dBc budget with room, and at ss_cold it exceeds the −75 dBc target of 69.9 Ω, which matches the THD of
+−70 dBc there.
 
 ![on-resistance against input level](datasheet/ron_levels.png)
 
@@ -299,7 +372,7 @@ The output noise is an estimate. ngspice has no periodic noise analysis, and its
 the noise of the sampled and held output cannot be simulated directly. The noise bench adds two parts in root sum
 square, both taken at 105 °C. The sampled part, the kT/C noise of the plate, is the noise of the charge that S2
 leaves on x in track, from a .noise analysis of the track state referred to the output through the Cs of the hold
-state. The hold part is the output noise of a .noise analysis of the hold state. In the CI run of commit 34eac85 (extracted core) the two
+state. The hold part is the output noise of a .noise analysis of the hold state. In the CI run of commit aca3541 on 2026-12-23 (`.ci/run` in a fresh clone) (extracted core) the two
 parts were as follows.
 
 | corner at 105 °C | Cs in hold, pF | sampled part, µV rms | hold part, µV rms |
@@ -319,16 +392,17 @@ every crossing are given in [Crossings of the ranges](crossings.md).
 
 ## What is not covered
 
-- The rows of the real-number model, its agreement with the transistors (model_agreement) and its THD over a
-  1024-point record (thd_model), were not run in the CI run of commit 34eac85.
-- The trim register ebesh_ctrl, its serial port, its Icarus bench and reset test, and its flow are not built yet,
-  so the serial port above is its design and not a verified part.
-- The power-up stress row is missed. The replica mirror XR7a of the trim DAC has its gate lifted over vdd while its
-  drain is still low, about 100 ns after the supply ramp (59 mV over at tt, 65 mV at ss_cold and 9 mV at ff_hot,
-  power-up bench, schematic).
 - At each hold start Minput and Mbottom of the bootstrap are both on for about 1.5 ns and pull vin toward vss through
-  the 1 kΩ source (1.2 V fell to 0.38 V at tt, function bench, schematic). The held value is not affected, because
-  S2 has already opened, but the source that drives vin sees a pulse of about 0.8 mA.
+  the 1 kΩ source (1.2 V fell to 0.445 V at tt on the extracted core). The held value is not affected, because S2
+  has already opened, but the source that drives vin sees a pulse of up to about 0.8 mA at every sample. Three
+  attempts at reversing the bootstrap's clear and discharge each missed the gate stress or the THD row on the
+  extracted core, and the fault stays on the list of open items.
 - Only the core of S1, the switches and Cs is drawn. The phase generator, op-amp, trim DAC and bias are simulated as
-  schematics with junction areas and estimated wire loads.
+  schematics with junction areas and estimated wire loads, and ebesh_ctrl is routed by the flow but not placed
+  beside the macro.
 - The noise figures are estimates from .noise, as described above.
+- No row judges supply rejection, and every bench runs from an ideal supply. The trim DAC's unit node has a
+  0.13 pF MIM to vdd, which couples supply ripple into the trim current.
+- The model has no noise, droop, supply or temperature dependence beyond that of its fitted parameters, and its
+  parameters are fitted at the three corners only.
+- The trim and power-up benches were not run at the four crossings.
