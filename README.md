@@ -37,7 +37,9 @@ carry junction areas and estimated wire loads. The model rows use parameters tha
 corner. A reported row gives the range over its runs. The last six rows are the project's own. Every row held in
 that run, and its check failed only on five entries of signoff/pending under which nothing failed any more, which
 were removed after it. The three planted faults of signoff/ebesh.toml were caught, and signoff/ebesh_core.toml
-ended SIGNOFF PASS.
+ended SIGNOFF PASS. The CI run of commit 474b71e, which changed only documents, the results script and
+signoff/pending, gave exactly the same figures in every row, and both configurations ended SIGNOFF PASS. That
+`.ci/run` took 1144 s with the machine to itself, 937 s of it in the specification check and 181 s in the faults.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|

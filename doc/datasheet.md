@@ -126,7 +126,8 @@ capacitance, simulated together with the schematics of the phase generator, op-a
 junction areas and estimated wire loads. The model rows use parameters fitted in the same run at the same corner,
 and model_agreement compares the model with the extracted core. The last six rows are the project's own. The
 circuit of that commit is the one described here. The rows of signoff's check all held, and the run failed only on
-entries of the open-items list that nothing failed under any more, which were then removed.
+entries of the open-items list that nothing failed under any more, which were then removed. The CI run of commit
+474b71e gave exactly the same figures and ended SIGNOFF PASS.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
