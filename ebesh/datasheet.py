@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebesh import alpha, plots, spectrum, trim
+from ebesh import model, alpha, plots, spectrum, trim
 
 TYPICAL = "tt"
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -201,47 +201,23 @@ def draw_spectrum(data, output):
 def read_params(path):
     text = _read(path, "model parameters")
     lines = text.splitlines()
-    if not lines or not lines[0].startswith("#"):
-        raise ValueError(f"{path} does not begin with the comment that names its corner")
-    named = re.search(r"\bcorner (\w+)", lines[0])
+    named = re.search(r"\bcorner (\w+)", lines[0]) if lines and lines[0].startswith("#") else None
     if not named:
         raise ValueError(f"{path}: the first line names no corner")
-    params = {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        where = f"{path} line {number}"
-        if not re.fullmatch(r"[A-Za-z_]\w*", fields[0]) or len(fields) < 2:
-            raise ValueError(f"{where} is not a name, a count and numbers: {line.strip()[:60]!r}")
-        name = fields[0]
-        if not re.fullmatch(r"\d+", fields[1]) or int(fields[1]) < 1:
-            raise ValueError(f"{where}: count {fields[1]!r} of {name} is not a positive whole number")
-        count = int(fields[1])
-        if len(fields) - 2 != count:
-            raise ValueError(f"{where}: {name} gives {len(fields) - 2} numbers, its count is {count}")
-        if name in params:
-            raise ValueError(f"{where}: {name} given twice")
-        params[name] = np.array([_number(field, f"{where}: {name}") for field in fields[2:]])
-    return named[1], params
+    return named[1], model.read_parameters(path)
 
 
 def ron_curve(params, where):
-    for name in ("levels", "switch_ohm", "track_tau", "cs"):
-        if name not in params:
-            raise ValueError(f"{where} has no {name}")
-    levels, ohms = params["levels"], params["switch_ohm"]
-    if len(levels) < 2 or len(ohms) != len(levels) or len(params["track_tau"]) != len(levels):
-        raise ValueError(f"{where}: levels, switch_ohm and track_tau must have equal counts of at least 2")
+    levels, ohms = np.array(params.levels), np.array(params.switch_ohm)
     if np.any(np.diff(levels) <= 0):
         raise ValueError(f"{where}: levels do not rise")
     if np.any(ohms <= 0):
         raise ValueError(f"{where}: switch_ohm is not positive")
-    if len(params["cs"]) != 1 or not params["cs"][0] > 0:
-        raise ValueError(f"{where}: cs must be one positive number")
+    if not params.cs > 0:
+        raise ValueError(f"{where}: cs is not positive")
 
     # switch_ohm is track_tau/cs less the source, so a unit slip in either shows here
-    expected = params["track_tau"] / params["cs"][0] - alpha.SOURCE_OHM
+    expected = np.array(params.track_tau) / params.cs - alpha.SOURCE_OHM
     if np.any(np.abs(expected - ohms) > RON_AGREEMENT * (ohms + alpha.SOURCE_OHM)):
         raise ValueError(f"{where}: switch_ohm is not track_tau/cs less {alpha.SOURCE_OHM:g} ohm")
     return levels, ohms

@@ -1,11 +1,10 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -77,7 +76,6 @@ class Parameters:
     tail: list
     tail_tau: list
     offsets: list
-    notes: dict = field(default_factory=dict)
 
     def write(self, path, corner):
         lines = [f"# ebesh model parameters for corner {corner}, written by python3 -m ebesh.model from the block "
@@ -122,29 +120,6 @@ def read_parameters(path):
 
 
 # ngspice
-
-_FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|\berror:|failed!|timestep too small|aborted|interrupted due to error|"
-                      r"is not available|no such command|unable to open|could not find|undefined parameter")
-
-
-def _run_ngspice(folder, stem, text):
-    folder = Path(folder)
-    deck = folder / f"{stem}.sp"
-    deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              errors="replace")
-    except OSError as error:
-        raise ValueError(f"can't start ngspice: {error}") from None
-    (folder / f"{stem}.log").write_text(done.stdout)
-    (folder / f"{stem}.err").write_text(done.stderr)
-    if done.returncode != 0:
-        raise ValueError(f"ngspice exited with {done.returncode} on {deck.name}")
-    for line in (done.stdout + "\n" + done.stderr).split("\n"):
-        if _FAILURE.search(line):
-            raise ValueError(f"{deck.name}: ngspice reported: {line.strip()[:160]}")
-    return done.stdout
-
 
 def _printed(text, names, source):
     values = {}
@@ -433,7 +408,7 @@ class Hold:
     tail_tau: list
 
 
-def fit_hold(data, vcm):
+def fit_hold(data):
     if data.shape[1] != 2 * len(HOLD_LEVELS):
         raise ValueError(f"hold record has {data.shape[1]} columns, expected {2 * len(HOLD_LEVELS)}")
     steps = {}
@@ -505,11 +480,8 @@ def read_record(text, points=RECORD_POINTS):
 # the two command benches
 
 def _environment():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VCM", "IBIAS")
-    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise ValueError(f"environment lacks {', '.join(missing)}")
-    told = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    # no seed, since the model's benches draw no mismatch
+    told = trim._environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VCM", "IBIAS"))
     for name in ("vdd", "vcm", "ibias"):
         try:
             float(told[name])
@@ -527,22 +499,18 @@ def characterise(told):
     header, netlist = Path(told["header"]).resolve(), Path(told["netlist"]).resolve()
     vdd, vcm = float(told["vdd"]), float(told["vcm"])
 
-    _run_ngspice(folder, "sampling", sampling_deck(header, netlist, vcm))
+    trim.run_deck(folder, "sampling", sampling_deck(header, netlist, vcm))
     sampling = fit_sampling(spectrum.read_wrdata(folder / "sampling.txt"), vdd)
 
-    _run_ngspice(folder, "hold", hold_deck(header, netlist, vcm))
-    hold = fit_hold(spectrum.read_wrdata(folder / "hold.txt"), vcm)
+    trim.run_deck(folder, "hold", hold_deck(header, netlist, vcm))
+    hold = fit_hold(spectrum.read_wrdata(folder / "hold.txt"))
 
     session = trim.Session(folder, netlist)
     held, park = session.run("offset", header, [0, *trim.PROBES], park=True)
     offsets = offsets_from(held, park)
 
     switch_ohm = [tau / sampling.cs - SOURCE_OHM for tau in sampling.track_tau]
-    parameters = Parameters(levels=sampling.levels, track_tau=sampling.track_tau, switch_ohm=switch_ohm,
-                            pedestal=sampling.pedestal, cs=sampling.cs, track_loss=sampling.track_loss,
-                            hold_delay=sampling.hold_delay, gain=hold.gain, slew=hold.slew, knee=hold.knee,
-                            hold_tau=hold.hold_tau,
-                            tail=hold.tail, tail_tau=hold.tail_tau, offsets=offsets)
+    parameters = Parameters(**asdict(sampling), switch_ohm=switch_ohm, **asdict(hold), offsets=offsets)
     path = folder / "params.txt"
     parameters.write(path, told["corner"])
     return parameters, path
@@ -554,8 +522,8 @@ def settle_bench():
     _, path = characterise(told)
     model = _printed(run_model(folder, STEP_BENCH, path, "model_step"), ("error_mv", "held_fast", "held_slow"),
                      "model step")
-    text = _run_ngspice(folder, "transistor_step", settle_deck(Path(told["header"]).resolve(),
-                                                                 Path(told["netlist"]).resolve(), told))
+    text, _ = trim.run_deck(folder, "transistor_step", settle_deck(Path(told["header"]).resolve(),
+                                                                    Path(told["netlist"]).resolve(), told))
     transistor = _printed(text, ("error_mv", "held_fast", "held_slow"), "transistor step")
     return {
         "agreement_mv": abs(model["error_mv"] - transistor["error_mv"]),

@@ -286,6 +286,27 @@ def read_output(text, held_codes=(), park=False):
     return held, parked
 
 
+def run_deck(folder, stem, text):
+    """Writes STEM.sp in folder, runs ngspice on it, keeps its output beside it, and returns (stdout, stderr)."""
+    folder = Path(folder)
+    deck = folder / f"{stem}.sp"
+    deck.write_text(text)
+    # separate pipes, so that a message on stderr never lands inside a printed number
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              errors="replace")
+    except OSError as error:
+        raise ValueError(f"can't start ngspice: {error}") from None
+    (folder / f"{stem}.log").write_text(done.stdout)
+    (folder / f"{stem}.err").write_text(done.stderr)
+    if done.returncode != 0:
+        raise ValueError(f"ngspice exited with {done.returncode} on {deck.name}")
+    for line in (done.stdout + "\n" + done.stderr).split("\n"):
+        if _FAILURE.search(line):
+            raise ValueError(f"{deck.name}: ngspice reported: {line.strip()[:160]}")
+    return done.stdout, done.stderr
+
+
 class Session:
     def __init__(self, folder, netlist):
         self.folder = Path(folder)
@@ -296,27 +317,14 @@ class Session:
         held_codes = list(dict.fromkeys(held_codes))
         self.count += 1
         stem = f"{self.count:02d}_{name}"
-        deck = self.folder / f"{stem}.sp"
-        deck.write_text(bench_deck(Path(header).resolve(), self.netlist, held_codes, park))
-        # separate pipes, so that a message on stderr never lands inside a printed number
+        stdout, _ = run_deck(self.folder, stem, bench_deck(Path(header).resolve(), self.netlist, held_codes, park))
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                                  errors="replace")
-        except OSError as error:
-            raise ValueError(f"can't start ngspice: {error}") from None
-        (self.folder / f"{stem}.log").write_text(done.stdout)
-        (self.folder / f"{stem}.err").write_text(done.stderr)
-        if done.returncode != 0:
-            raise ValueError(f"ngspice exited with {done.returncode} on {deck.name}")
-        try:
-            read_output(done.stderr)
-            return read_output(done.stdout, held_codes, park)
+            return read_output(stdout, held_codes, park)
         except ValueError as error:
-            raise ValueError(f"{deck.name}: {error}") from None
+            raise ValueError(f"{stem}.sp: {error}") from None
 
 
-def _environment():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VCM", "IBIAS", "SEED")
+def _environment(names=("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VCM", "IBIAS", "SEED")):
     missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise ValueError(f"environment lacks {', '.join(missing)}")

@@ -126,22 +126,22 @@ def test_missing_record_fails(run, limits):
 def test_params_known_answer(run):
     corner, params = datasheet.read_params(spec(run) / "model_settle" / "ss_cold" / "params.txt")
     assert corner == "ss_cold"
-    assert list(params["levels"]) == [0.4, 0.6, 0.8, 1.0, 1.2]
-    assert list(params["switch_ohm"]) == [760, 790, 830, 880, 940]
-    assert len(params["offsets"]) == 31
+    assert params.levels == [0.4, 0.6, 0.8, 1.0, 1.2]
+    assert params.switch_ohm == [760, 790, 830, 880, 940]
+    assert len(params.offsets) == 31
     levels, ohms = datasheet.ron_curve(params, "ss_cold")
     assert ohms[-1] == 940
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("levels 5 0.4", "levels 6 0.4", "gives 5 numbers, its count is 6"),
-    ("levels 5 0.4", "levels five 0.4", "not a positive whole number"),
-    ("gain 1 0.9992", "gain 1 0,9992", "not a number"),
+    ("levels 5 0.4", "levels 6 0.4", "count of 6"),
+    ("levels 5 0.4", "levels five 0.4", "not a count and numbers"),
+    ("gain 1 0.9992", "gain 1 0,9992", "not a count and numbers"),
     ("gain 1 0.9992", "gain 1 0.9992\ngain 1 0.9992", "given twice"),
     ("for corner ss_cold", "for the slow corner", "names no corner"),
     ("levels 5 0.4 0.6 0.8 1.0 1.2", "levels 5 0.4 0.8 0.6 1.0 1.2", "do not rise"),
     ("switch_ohm 5 760.000000", "switch_ohm 5 0.760", "not track_tau/cs"),
-    ("switch_ohm 5 760.000000 790.000000 830.000000 880.000000 940.000000\n", "", "no switch_ohm"),
+    ("switch_ohm 5 760.000000 790.000000 830.000000 880.000000 940.000000\n", "", "lacks switch_ohm"),
 ])
 def test_garbled_params_fail(run, old, new, reason):
     path = spec(run) / "model_settle" / "ss_cold" / "params.txt"

@@ -118,7 +118,7 @@ def test_fit_hold_gain_and_directions():
     up_times, up = synthetic_step(0.8, 1.1996, 4e6, -0.02, 15e-9, 3e-4, 3.5e-7)
     _, down = synthetic_step(0.8, 0.4004, 5e6, 0.01, 12e-9, 5e-4, 2.5e-7)
     data = np.column_stack([up_times, up, up_times, down])
-    hold = model.fit_hold(data, 0.8)
+    hold = model.fit_hold(data)
     assert hold.gain == pytest.approx(0.7992 / 0.8, abs=1e-5)
     assert hold.slew[0] == pytest.approx(4e6, rel=0.05)
     assert hold.slew[1] == pytest.approx(5e6, rel=0.05)
@@ -127,7 +127,7 @@ def test_fit_hold_gain_and_directions():
 
 def test_fit_hold_wrong_columns_fails():
     with pytest.raises(ValueError, match="columns"):
-        model.fit_hold(np.zeros((10, 3)), 0.8)
+        model.fit_hold(np.zeros((10, 3)))
 
 
 # sampling network
