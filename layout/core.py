@@ -5,13 +5,15 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import TAP_WIDTH, Canvas, box, mim, mos, resistor, snap, tap  # noqa: E402
+from devices import (  # noqa: E402
+    RING_INSIDE, RING_OUTSIDE, TAP_WIDTH, Canvas, box, isolation, mim, mos, resistor, snap, tap)
 
 # devices of ebesh_bootsw, ebesh_switches and ebesh_capsamp
 # MOS: name, kind, drain, gate, source, body, W, L
 TRANSISTORS = [
-    ("MS1", "nfet_01v8", "a", "gate", "vin", "vss", 10, 0.15),
-    ("Minput", "nfet_01v8", "bottom", "gate", "vin", "vss", 4, 0.15),
+    ("MS1", "nfet_01v8", "a", "gate", "vin", "bottom", 10, 0.15),
+    ("Minputn", "nfet_01v8_lvt", "bottom", "en", "vin", "vss", 1, 0.15),
+    ("Minputp", "pfet_01v8_lvt", "bottom", "enb", "vin", "vdd", 2, 0.35),
     ("Mtop", "pfet_01v8", "gate", "steer", "top", "top", 1.5, 0.15),
     ("Mfollow", "nfet_01v8", "steer", "gate", "bottom", "vss", 0.42, 0.15),
     ("Mkick", "nfet_01v8", "steer", "track", "bottom", "vss", 0.42, 0.15),
@@ -22,14 +24,32 @@ TRANSISTORS = [
     ("Moff", "nfet_01v8", "stack", "discharge", "vssh", "vss", 0.42, 0.15),
     ("Mlaten", "nfet_01v8", "late", "p1b", "vssh", "vss", 0.42, 0.15),
     ("Mlatep", "pfet_01v8", "late", "p1b", "vddl", "vdd", 0.42, 0.15),
-    ("Mclearna", "nfet_01v8", "clear", "p1", "mclear_stack", "vss", 0.42, 0.15),
-    ("Mclearnb", "nfet_01v8", "mclear_stack", "late", "vssh", "vss", 0.42, 0.15),
-    ("Mclearpa", "pfet_01v8", "clear", "p1", "vddl", "vdd", 0.42, 0.15),
-    ("Mclearpb", "pfet_01v8", "clear", "late", "vddl", "vdd", 0.42, 0.15),
+    ("Mreqna", "nfet_01v8", "reqb", "p1", "mreq_stack", "vss", 0.42, 0.15),
+    ("Mreqnb", "nfet_01v8", "mreq_stack", "late", "vssh", "vss", 0.42, 0.15),
+    ("Mreqpa", "pfet_01v8", "reqb", "p1", "vddl", "vdd", 0.42, 0.15),
+    ("Mreqpb", "pfet_01v8", "reqb", "late", "vddl", "vdd", 0.42, 0.15),
+    ("Mreqn", "nfet_01v8", "req", "reqb", "vssh", "vss", 0.42, 0.15),
+    ("Mreqp", "pfet_01v8", "req", "reqb", "vddl", "vdd", 0.42, 0.15),
+    ("Mclearna", "nfet_01v8", "clear", "req", "vssh", "vss", 0.42, 0.15),
+    ("Mclearnb", "nfet_01v8", "clear", "en", "vssh", "vss", 0.42, 0.15),
+    ("Mclearpa", "pfet_01v8", "mclear_stack", "req", "vddl", "vdd", 0.42, 0.15),
+    ("Mclearpb", "pfet_01v8", "clear", "en", "mclear_stack", "vdd", 0.42, 0.15),
+    ("Mclearbn", "nfet_01v8", "clearb", "clear", "vssh", "vss", 0.42, 0.15),
+    ("Mclearbp", "pfet_01v8", "clearb", "clear", "vddl", "vdd", 0.42, 0.15),
+    ("Menna", "nfet_01v8", "eni", "reqb", "vssh", "vss", 0.42, 0.15),
+    ("Mennb", "nfet_01v8", "eni", "clear", "vssh", "vss", 0.42, 0.15),
+    ("Menpa", "pfet_01v8", "men_stack", "reqb", "vddl", "vdd", 0.42, 0.15),
+    ("Menpb", "pfet_01v8", "eni", "clear", "men_stack", "vdd", 0.42, 0.15),
+    ("Menin", "nfet_01v8", "enbi", "eni", "vssh", "vss", 0.42, 0.15),
+    ("Menip", "pfet_01v8", "enbi", "eni", "vddl", "vdd", 0.42, 0.15),
+    ("Menbn", "nfet_01v8", "enb", "eni", "vss", "vss", 0.42, 0.15),
+    ("Menbp", "pfet_01v8", "enb", "eni", "vdd", "vdd", 0.42, 0.15),
+    ("Menn", "nfet_01v8", "en", "enbi", "vss", "vss", 0.42, 0.15),
+    ("Menp", "pfet_01v8", "en", "enbi", "vdd", "vdd", 0.42, 0.15),
     ("Mdischargena", "nfet_01v8", "discharge", "p1", "vssh", "vss", 0.42, 0.15),
-    ("Mdischargenb", "nfet_01v8", "discharge", "late", "vssh", "vss", 0.42, 0.15),
+    ("Mdischargenb", "nfet_01v8", "discharge", "clearb", "vssh", "vss", 0.42, 0.15),
     ("Mdischargepa", "pfet_01v8", "mdischarge_stack", "p1", "vddl", "vdd", 0.84, 0.15),
-    ("Mdischargepb", "pfet_01v8", "discharge", "late", "mdischarge_stack", "vdd", 0.84, 0.15),
+    ("Mdischargepb", "pfet_01v8", "discharge", "clearb", "mdischarge_stack", "vdd", 0.84, 0.15),
     ("Mtrackn", "nfet_01v8", "track", "discharge", "vssh", "vss", 0.42, 0.15),
     ("Mtrackp", "pfet_01v8", "track", "discharge", "vddl", "vdd", 0.84, 0.15),
     ("MS2", "nfet_01v8_lvt", "x", "p1e", "vcm", "vss", 22, 0.15),
@@ -39,7 +59,7 @@ TRANSISTORS = [
     ("MS5", "nfet_01v8_lvt", "x", "p2", "inn", "vss", 7.7, 0.15),
 ]
 # fingers drawn for the wide switches, which keeps the row low; each finger is W / fingers wide
-FINGERS = {"MS1": 2, "Mbottom": 2, "MS2": 4, "MS4n": 2, "MS4p": 2, "MS5": 2}
+FINGERS = {"MS1": 4, "Mbottom": 2, "MS2": 4, "MS4n": 2, "MS4p": 2, "MS5": 2}
 # MIM: name, top plate, bottom plate, W, L
 CAPACITORS = [
     ("Cvddl", "vddl", "vss", 30, 30),
@@ -66,25 +86,33 @@ COLUMNS = 6
 ROWS = 4
 UNIT_GAP = 2.4
 
-# order of the transistor row, left to right; wells are ("well", net, [members])
+# order of the transistor row, left to right; wells are ("well", net, [members]) and the isolated
+# p-well on deep n-well is ("pocket", ring net, body net, [members])
 ROW = [
-    "ptap", "MS1", "Minput", "ptap",
-    "Mbottom", "Mfollow", "Mkick", "Mguard", "Moff", "Mlaten",
-    "Mclearna", "Mclearnb", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
+    ("pocket", "vdd", "bottom", ["MS1"]),
+    "Mfollow", "ptap", "Mguard",
     ("well", "top", ["Mtop", "Mcharge"]),
-    ("well", "vdd", ["Mpull", "Mlatep", "Mclearpa", "Mclearpb", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
+    "ptap", "Minputn", "Mbottom", "Mkick", "Moff", "Mlaten", "Mreqna", "Mreqnb", "Mreqn", "Mclearna", "Mclearnb",
+    "ptap", "Mclearbn", "Menna", "Mennb", "Menin", "Menbn", "Menn", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
+    ("well", "vdd", ["Minputp", "Mpull", "Mlatep", "Mreqpa", "Mreqpb", "Mreqp", "Mclearpa", "Mclearpb", "Mclearbp"]),
+    ("well", "vdd", ["Menpa", "Menpb", "Menip", "Menbp", "Menp", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
     "ptap", "MS4n", "MS3", "MS5", "MS2", "ptap",
 ]
 # tracks below the row (source, drain, taps, small MIM) from the row down, and above it (gates, rails)
 # x lies between two vss tracks, and vin is the track nearest the row, so that the input's strips
 # run short and stay at the far end of the row from x.
-LOWER = ["vin", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a", "vss", "bottom", "gate", "top",
-         "vddl", "vssh", "steer", "stack", "late", "clear", "mclear_stack", "discharge",
-         "mdischarge_stack", "track"]
-UPPER = ["p2b", "p2", "p1e", "p1", "p1b", "gate", "steer", "track", "clear", "discharge", "late",
-         "vddl", "vssh", "vss", "vdd"]
+LOWER = ["vin", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a", "vss", "bottom",
+         "vddl", "vssh", "steer", "stack", "late", "mreq_stack", "reqb", "req", "clear", "mclear_stack", "clearb",
+         "eni", "men_stack", "enbi", "en", "enb", "discharge", "mdischarge_stack", "track"]
+UPPER = ["p2b", "p2", "p1e", "p1", "p1b", "steer", "track", "late", "reqb", "req", "clear", "clearb", "eni", "enbi",
+         "en", "enb", "discharge", "vddl", "vssh", "vss", "vdd"]
+# The boosted nodes have no tracks. They run on short bars of their own between the row and the
+# tracks, which reach only the bootstrap's devices, under the boost capacitor's bottom plate.
+NEAR_LOWER = ["gate", "top"]
+NEAR_UPPER = ["gate"]
+BOOST = "Cboost"
 # small MIM below the lower tracks, left to right; rail dividers and decoupling above the upper tracks
-LOWER_BAND = ["Cboost", "Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer"]
+LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer"]
 # the short dividers sit above Rmid's bodies
 UPPER_BAND = [("Rmid", ["Rtop", "Rbot"]), "Cvddl", "Cvssh"]
 PORTS = ["vin", "vout", "vcm", "inn", "p1", "p1b", "p1e", "p2", "p2b", "vdd", "vss"]
@@ -94,6 +122,11 @@ TRACK = 0.4
 DEVICE_GAP = 0.6
 WELL_GAP = 1.2
 CLEAR = 3.0
+NEAR_PITCH = 0.6
+# kit rules around the deep n-well: other n-wells, n-diffusion and p-taps to its ring
+DNWELL_TO_NWELL = 4.5
+NDIFF_TO_NWELL = 0.34
+PTAP_TO_NWELL = 0.13
 
 
 class Router:
@@ -151,37 +184,67 @@ def build(path):
     x = 0.0
     previous = None
     tallest = 0.0
+    nwell_right = None
+    dnwell_right = None
+
+    def place(x, names):
+        height = 0.0
+        for name in names:
+            _, kind, drain, gate, source, body, width, length = devices[name]
+            fingers = FINGERS.get(name, 1)
+            placed[name] = mos(canvas, x, 0, kind, width / fingers, length, fingers)
+            height = max(height, width / fingers)
+            x = placed[name]["right"] + DEVICE_GAP
+        return x, height
+
     for item in ROW:
+        if isinstance(item, tuple) and item[0] == "pocket":
+            _, ring_net, body_net, members = item
+            if previous is not None:
+                x += NDIFF_TO_NWELL
+            if nwell_right is not None:
+                x = max(x, nwell_right + DNWELL_TO_NWELL - RING_OUTSIDE)
+            inner_left = x + RING_OUTSIDE + RING_INSIDE
+            height = max(devices[name][6] / FINGERS.get(name, 1) for name in members)
+            x = inner_left + PTAP_TO_NWELL
+            taps.append((body_net, tap(canvas, x, 0, height, "p")))
+            x, _ = place(x + TAP_WIDTH + DEVICE_GAP, members)
+            taps.append((body_net, tap(canvas, x, 0, height, "p")))
+            x += TAP_WIDTH + PTAP_TO_NWELL
+            shapes = isolation(canvas, inner_left, -NDIFF_TO_NWELL, x, height + NDIFF_TO_NWELL)
+            taps += [(ring_net, shape) for shape in shapes["taps"]]
+            dnwell_right = shapes["outer"].right - RING_OUTSIDE
+            x = shapes["outer"].right
+            tallest = max(tallest, height)
+            previous = "pocket"
+            continue
         if isinstance(item, tuple):
             _, well_net, members = item
             x += WELL_GAP if previous != "well" else 2.0
+            if dnwell_right is not None:
+                x = max(x, dnwell_right + DNWELL_TO_NWELL + 0.18)
             left = x
-            height = 0.0
-            for name in members:
-                _, kind, drain, gate, source, body, width, length = devices[name]
-                fingers = FINGERS.get(name, 1)
-                placed[name] = mos(canvas, x, 0, kind, width / fingers, length, fingers)
-                height = max(height, width / fingers)
-                x = placed[name]["right"] + DEVICE_GAP
+            x, height = place(x, members)
             taps.append((well_net, tap(canvas, x, 0, max(height, 1.0), "n")))
             x += TAP_WIDTH
             canvas.mark("nwell", left - 0.18, -0.18, x + 0.18, max(height, 1.0) + 0.18)
+            nwell_right = x + 0.18
             tallest = max(tallest, height)
             previous = "well"
             continue
         if previous == "well":
             x += WELL_GAP
+        elif previous == "pocket":
+            x += NDIFF_TO_NWELL
         elif previous is not None:
             x += DEVICE_GAP
         if item == "ptap":
             taps.append(("vss", tap(canvas, x, 0, max(row[6] / FINGERS.get(row[0], 1) for row in TRANSISTORS), "p")))
             x += TAP_WIDTH
         else:
-            _, kind, drain, gate, source, body, width, length = devices[item]
-            fingers = FINGERS.get(item, 1)
-            placed[item] = mos(canvas, x, 0, kind, width / fingers, length, fingers)
-            x = placed[item]["right"]
-            tallest = max(tallest, width / fingers)
+            x, height = place(x, [item])
+            x -= DEVICE_GAP
+            tallest = max(tallest, height)
         previous = item
     row_right = x
     if set(placed) != set(devices):
@@ -190,22 +253,55 @@ def build(path):
     lower = Router(canvas, LOWER, -2.0, -PITCH)
     upper_first = tallest + 0.44 + 2.0
     upper = Router(canvas, UPPER, upper_first, PITCH)
+    near_lower = Router(canvas, NEAR_LOWER, -2.0 + PITCH + NEAR_PITCH, -NEAR_PITCH)
+    boosted_gates = [placed[row[0]]["gate_top"] for row in TRANSISTORS if row[3] in NEAR_UPPER]
+    near_upper = Router(canvas, NEAR_UPPER, max(boosted_gates) + 0.4, NEAR_PITCH)
+
+    def below(net):
+        return near_lower if net in NEAR_LOWER else lower
+
+    def above(net):
+        return near_upper if net in NEAR_UPPER else upper
 
     for name, shapes in placed.items():
         _, kind, drain, gate, source, body, width, length = devices[name]
         for strip in shapes["sources"]:
-            lower.pin(source, strip, shapes["sd_top"], "met1", 0.23)
+            below(source).pin(source, strip, shapes["sd_top"], "met1", 0.23)
         for strip in shapes["drains"]:
-            lower.pin(drain, strip, shapes["sd_top"], "met1", 0.23)
+            below(drain).pin(drain, strip, shapes["sd_top"], "met1", 0.23)
         for finger in shapes["gates"]:
-            upper.pin(gate, finger, shapes["gate_bottom"], "met1", 0.29)
+            above(gate).pin(gate, finger, shapes["gate_bottom"], "met1", 0.29)
     for net, shapes in taps:
-        lower.pin(net, shapes["centre"], shapes["top"], "met1", 0.23)
+        below(net).pin(net, shapes["centre"], shapes["top"], "met1", 0.23)
+
+    # a boosted net on both sides climbs on met2 at its rightmost lower pin
+    for net in NEAR_UPPER:
+        if net in NEAR_LOWER:
+            riser = near_lower.span(net)[1]
+            low = near_lower.y[net][0]
+            high = near_upper.y[net][0]
+            canvas.rect("met2", riser - TRACK / 2, low, riser + TRACK / 2, high)
+            near_upper.reach(net, riser)
+
+    # boost capacitor over the bars, its top plate dropped to the top bar right of it
+    # The drop keeps the 1.34 um that the kit asks between a MIM and unrelated met3.
+    _, top_net, bottom_net, width, length = capacitors[BOOST]
+    drop = near_lower.span(top_net)[1]
+    bar = near_lower.y[top_net][0]
+    boost_x = snap(drop - 1.6 - width)
+    boost_y = snap(bar - 0.5)
+    mim(canvas, boost_x, boost_y, width, length)
+    canvas.rect("met3", boost_x - 0.2, boost_y - 0.2, boost_x + width + 0.2, boost_y + length + 0.2)
+    canvas.rect("met4", boost_x + width - 1.0, bar - 0.25, drop, bar + 0.25)
+    canvas.stack(drop, bar, "met2", "met4")
+    lower.pin(bottom_net, boost_x + 0.45, boost_y - 0.2, "met3")
+    boost_left = min(0.0, boost_x - 0.2)
+    boost_right = boost_x + width + 0.2
 
     # nets on both sides of the row join left of it
     joined = [net for net in UPPER if net in lower.y]
     for index, net in enumerate(joined):
-        riser = snap(-2.0 - index * 1.0)
+        riser = snap(boost_left - 2.0 - index * 1.0)
         top = max(upper.y[net])
         bottom = min(lower.y[net])
         canvas.rect("met3", riser - 0.25, bottom - 0.25, riser + 0.25, top + 0.25)
@@ -220,8 +316,8 @@ def build(path):
     # small MIM below the lower tracks
     lowest = min(min(ys) for ys in lower.y.values())
     band_top = lowest - 0.2 - CLEAR
-    x = 0.0
-    band_right = 0.0
+    x = boost_right + CLEAR
+    band_right = x
     for name in LOWER_BAND:
         _, top_net, bottom_net, width, length = capacitors[name]
         y0 = band_top - length
@@ -347,6 +443,8 @@ def build(path):
 
     lower.draw()
     upper.draw()
+    near_lower.draw()
+    near_upper.draw()
 
     # ports on their tracks
     for net in PORTS:

@@ -3,6 +3,7 @@ import math
 import klayout.db as db
 
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
@@ -34,6 +35,10 @@ GRID = 0.005
 # source and drain strip: gate to contact, contact, contact to diffusion edge
 SD = 0.29
 TAP_WIDTH = 0.41
+
+# n-well over the edge of the deep n-well, outside and inside it
+RING_OUTSIDE = 0.4
+RING_INSIDE = 1.03
 
 
 def snap(value):
@@ -252,3 +257,22 @@ def resistor(canvas, x0, y0, segments, body):
     last_y = y0 + (segments - 1) * pitch + width / 2
     ends.append((x0 + body + head / 2 if segments % 2 == 1 else x0 - head / 2, last_y))
     return [(snap(x), snap(y)) for x, y in ends]
+
+
+def isolation(canvas, x1, y1, x2, y2):
+    """Deep n-well under the box (x1, y1, x2, y2) and an n-well ring around it with a tap column on each side.
+
+    The box is the isolated p-well left open inside the ring. Returns the two taps and the ring's outer box.
+    """
+    inner = box(x1, y1, x2, y2)
+    deep = inner.enlarged(RING_INSIDE, RING_INSIDE)
+    outer = deep.enlarged(RING_OUTSIDE, RING_OUTSIDE)
+    canvas.add("dnwell", deep)
+    canvas.mark("nwell", outer.left, outer.bottom, inner.left, outer.top)
+    canvas.mark("nwell", inner.right, outer.bottom, outer.right, outer.top)
+    canvas.mark("nwell", inner.left, outer.bottom, inner.right, inner.bottom)
+    canvas.mark("nwell", inner.left, inner.top, inner.right, outer.top)
+    side = RING_INSIDE + RING_OUTSIDE
+    taps = [tap(canvas, left + (side - TAP_WIDTH) / 2, inner.bottom, inner.height(), "n")
+            for left in (outer.left, inner.right)]
+    return {"taps": taps, "outer": outer}

@@ -87,3 +87,56 @@ def test_row_missing_a_device_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(core, "ROW", [item for item in core.ROW if item != "MS3"])
     with pytest.raises(ValueError, match="MS3"):
         core.build(str(tmp_path / "ebesh_core.gds"))
+
+
+
+def build_wells(path):
+    core.build(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    return layout, cell, region(layout, cell, "dnwell"), region(layout, cell, "nwell")
+
+
+def nwell_clearance(deep, nwell, um):
+    others = nwell.not_interacting(deep)
+    return min(pair.distance() for pair in deep.separation_check(others, 10 * um).each()) / um
+
+
+def test_switch_sits_alone_in_an_isolated_well(tmp_path):
+    layout, cell, deep, nwell = build_wells(tmp_path / "ebesh_core.gds")
+    um = round(1 / layout.dbu)
+    assert deep.count() == 1
+
+    # the ring covers 0.4 um outside the deep n-well and 1.03 um inside it, and leaves one hole
+    band = deep.sized(round(0.4 * um)) - deep.sized(-round(1.03 * um))
+    assert not band.is_empty()
+    assert (band - nwell).is_empty()
+    hole = deep - nwell
+    assert hole.count() == 1
+    assert nwell_clearance(deep, nwell, um) >= 4.5
+
+    # every finger of S1 and no other gate lies in the hole
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    assert gates.inside(hole).count() == core.FINGERS["MS1"]
+    assert gates.overlapping(deep).count() == core.FINGERS["MS1"]
+    assert (gates & hole).area() * layout.dbu ** 2 == pytest.approx(10 * 0.15, rel=1e-3)
+
+    # p-taps in the hole, n-taps in the ring
+    taps = region(layout, cell, "tap")
+    inner = taps.inside(hole)
+    assert inner.count() == 2
+    assert (inner - region(layout, cell, "psdm")).is_empty()
+    ring = taps.inside(nwell).overlapping(deep.sized(round(0.4 * um)))
+    assert ring.count() == 2
+    assert (ring - region(layout, cell, "nsdm")).is_empty()
+
+
+def test_well_beside_the_deep_well_is_pushed_away(tmp_path, monkeypatch):
+    # straight after the ring, WELL_GAP alone would leave 1.4 um
+    pocket = next(item for item in core.ROW if item[0] == "pocket")
+    well = next(item for item in core.ROW if item[0] == "well")
+    rest = [item for item in core.ROW if item not in (pocket, well)]
+    monkeypatch.setattr(core, "ROW", [pocket, well] + rest)
+    layout, cell, deep, nwell = build_wells(tmp_path / "ebesh_core.gds")
+    assert nwell_clearance(deep, nwell, round(1 / layout.dbu)) == pytest.approx(4.5)
