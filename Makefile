@@ -48,7 +48,7 @@ results:
 	$(PYTHON) -m ebesh.results $(RUN)/spec/values.csv $(SOURCES)
 
 datasheet: deps layout-png
-	$(PYTHON) -m ebesh.datasheet $(RUN) doc/datasheet
+	$(PYTHON) -m ebesh.datasheet $(RUN) doc/datasheet --document doc/datasheet.md
 
 layout:
 	$(PYTHON) layout/core.py $(LAYOUT)/ebesh_core.gds

@@ -21,6 +21,20 @@ MARGIN_AGREEMENT_DEG = 1e-3
 OFFSET_AGREEMENT_MV = 1e-5
 RATIO_AGREEMENT = 1e-5
 RON_AGREEMENT = 1e-3
+GAP_AGREEMENT_NS = 1e-4
+
+PHASE_CORNERS = ("tt", "ss_cold", "ff_hot")
+PHASE_INTERVALS = (
+    ("clk_fall_to_p1e_fall_ns", "clk falls to p1e falls (sampling instant)"),
+    ("p1e_fall_to_p1_fall_ns", "p1e falls to p1 falls"),
+    ("gap_hold_ns", "p1 falls to p2 rises (gap)"),
+    ("clk_rise_to_p2_fall_ns", "clk rises to p2 falls"),
+    ("gap_track_ns", "p2 falls to p1e rises (gap)"),
+    ("p1e_rise_to_p1_rise_ns", "p1e rises to p1 rises"),
+    ("p1_high_ns", "p1 high (track)"),
+    ("p2_high_ns", "p2 high (hold)"),
+)
+PHASE_HEADING = "### Phase timing"
 
 
 @dataclass
@@ -448,7 +462,75 @@ def draw_margins(margins, kind, limit_deg, output):
     pyplot.close(figure)
 
 
-def build(run, output, limits=alpha.LIMITS, kit=None):
+# phase timing
+
+_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_phases(path):
+    text = _read(path, "phases log")
+    _printed(path, [])
+    printed = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match and match[1].endswith("_ns"):
+            if match[1] in printed:
+                raise ValueError(f"{path} prints {match[1]} twice")
+            printed[match[1]] = match[2]
+    figures = {}
+    for name in [name for name, _ in PHASE_INTERVALS] + ["gap_ns"]:
+        if name not in printed:
+            raise ValueError(f"{path} has no {name}")
+        figures[name] = _number(printed[name], f"{path}: {name}")
+    least = min(figures["gap_hold_ns"], figures["gap_track_ns"])
+    if abs(figures["gap_ns"] - least) > GAP_AGREEMENT_NS:
+        raise ValueError(f"{path}: gap_ns {figures['gap_ns']:g} is not the least of the two gaps, {least:g}")
+    return figures
+
+
+def load_phases(run, corners=PHASE_CORNERS):
+    spec = Path(run) / "spec"
+    gaps = read_figures(spec / "values.csv", "phase_gap", corners)
+    phases, folders = {}, []
+    for corner in corners:
+        folder = _folder(spec / "phases" / corner, "phases folder")
+        figures = read_phases(folder / "run.log")
+        if abs(figures["gap_ns"] - gaps[corner]) > GAP_AGREEMENT_NS:
+            raise ValueError(f"{folder}/run.log gives gap_ns {figures['gap_ns']:g}, "
+                             f"values.csv {gaps[corner]:g} at {corner}")
+        phases[corner] = figures
+        folders.append(folder)
+    return phases, common_kind(folders)
+
+
+def phase_table(phases):
+    corners = list(phases)
+    lines = ["| interval | " + " | ".join(f"{corner}, ns" for corner in corners) + " |",
+             "|---" * (len(corners) + 1) + "|"]
+    for name, label in PHASE_INTERVALS:
+        lines.append(f"| {label} | " + " | ".join(f"{phases[corner][name]:.2f}" for corner in corners) + " |")
+    return lines
+
+
+def with_phase_table(text, table, where="document"):
+    lines = text.split("\n")
+    headings = [number for number, line in enumerate(lines) if line.strip() == PHASE_HEADING]
+    if len(headings) != 1:
+        raise ValueError(f"{where} has {len(headings)} {PHASE_HEADING!r} headings, expected one")
+    start = headings[0] + 1
+    while start < len(lines) and not lines[start].startswith("|"):
+        if lines[start].startswith("#"):
+            raise ValueError(f"{where}: the phase timing section holds no table")
+        start += 1
+    if start == len(lines) or not lines[start].startswith("| interval |"):
+        raise ValueError(f"{where}: the phase timing section holds no table")
+    end = start
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    return "\n".join(lines[:start] + table + lines[end:])
+
+
+def build(run, output, limits=alpha.LIMITS, kit=None, document=None):
     run = _folder(run, "run folder")
     _folder(Path(run) / "spec", "spec folder")
     settings = read_limits(limits)
@@ -461,6 +543,9 @@ def build(run, output, limits=alpha.LIMITS, kit=None):
     if TYPICAL not in samples:
         raise ValueError(f"the limits name no corner {TYPICAL}")
     margins, loop_kind = load_margins(run, corners)
+    if document is not None:
+        phases, _ = load_phases(run)
+        text = with_phase_table(_read(document, "datasheet"), phase_table(phases), document)
 
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
@@ -469,17 +554,21 @@ def build(run, output, limits=alpha.LIMITS, kit=None):
     draw_offset_codes(samples[TYPICAL], trim_kind, output / "offset_codes.png")
     draw_offset_trim(samples, trim_kind, settings.offset_mv, output / "offset_trim.png")
     draw_margins(margins, loop_kind, settings.phase_margin_deg, output / "phase_margin_levels.png")
+    if document is not None:
+        Path(document).write_text(text)
     return worst_spectrum["corner"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ebesh.datasheet", description="the datasheet's plots from a run")
+    parser = argparse.ArgumentParser(prog="python3 -m ebesh.datasheet",
+                                     description="the datasheet's plots and phase timing table from a run")
     parser.add_argument("run", help="signoff's run folder, holding spec/")
     parser.add_argument("output", help="folder for the PNGs")
     parser.add_argument("--limits", default=str(alpha.LIMITS))
+    parser.add_argument("--document", help="datasheet whose phase timing table is rewritten from the run")
     args = parser.parse_args(argv)
     try:
-        build(args.run, args.output, args.limits)
+        build(args.run, args.output, args.limits, document=args.document)
     except (ValueError, OSError) as error:
         print(f"ebesh.datasheet: {error}", file=sys.stderr)
         return 1

@@ -516,10 +516,19 @@ def characterise(told):
     return parameters, path
 
 
+def ron_swing(switch_ohm):
+    values = np.asarray(switch_ohm, dtype=float)
+    if values.shape != (len(LEVELS),):
+        raise ValueError(f"switch resistance has {values.size} values, expected one at each of {len(LEVELS)} levels")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("switch resistance holds NaN or inf")
+    return float(values.max() - values.min())
+
+
 def settle_bench():
     told = _environment()
     folder = Path(told["dir"])
-    _, path = characterise(told)
+    parameters, path = characterise(told)
     model = _printed(run_model(folder, STEP_BENCH, path, "model_step"), ("error_mv", "held_fast", "held_slow"),
                      "model step")
     text, _ = trim.run_deck(folder, "transistor_step", settle_deck(Path(told["header"]).resolve(),
@@ -530,6 +539,8 @@ def settle_bench():
         "model_error_mv": model["error_mv"],
         "transistor_error_mv": transistor["error_mv"],
         "held_difference_mv": 1e3 * abs(model["held_slow"] - transistor["held_slow"]),
+        # S2 switches at vcm, so only S1 moves the fitted resistance with the level
+        "ron_swing_ohm": ron_swing(parameters.switch_ohm),
     }
 
 

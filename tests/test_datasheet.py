@@ -268,6 +268,97 @@ def test_missing_loop_corner_fails(run, limits):
         datasheet.load_margins(run, limits.corners)
 
 
+# phase timing
+
+PHASE_TABLE = """\
+| interval | tt, ns | ss_cold, ns | ff_hot, ns |
+|---|---|---|---|
+| clk falls to p1e falls (sampling instant) | 1.40 | 2.66 | 0.97 |
+| p1e falls to p1 falls | 1.78 | 3.40 | 1.11 |
+| p1 falls to p2 rises (gap) | 4.25 | 8.06 | 2.71 |
+| clk rises to p2 falls | 1.65 | 3.08 | 1.13 |
+| p2 falls to p1e rises (gap) | 3.88 | 7.08 | 2.54 |
+| p1e rises to p1 rises | 0.37 | 0.68 | 0.27 |
+| p1 high (track) | 247.28 | 245.21 | 248.05 |
+| p2 high (hold) | 244.22 | 238.97 | 246.41 |"""
+
+
+def test_phases_known_answer(run):
+    figures = datasheet.read_phases(spec(run) / "phases" / "ss_cold" / "run.log")
+    assert figures["clk_fall_to_p1e_fall_ns"] == 2.66
+    assert (figures["gap_hold_ns"], figures["gap_track_ns"], figures["gap_ns"]) == (8.06, 7.08, 7.08)
+    assert (figures["p1_high_ns"], figures["p2_high_ns"]) == (245.21, 238.97)
+
+
+def test_phase_table_from_the_run(run):
+    phases, kind = datasheet.load_phases(run)
+    assert list(phases) == ["tt", "ss_cold", "ff_hot"]
+    assert kind == "extracted core"
+    assert "\n".join(datasheet.phase_table(phases)) == PHASE_TABLE
+
+
+def test_gap_is_the_least_of_either_gap(run):
+    # the hold gap made the smaller, so the least is checked against the other gap too
+    path = spec(run) / "phases" / "tt" / "run.log"
+    edit(path, "gap_hold_ns         =  4.25000e+00", "gap_hold_ns         =  3.50000e+00")
+    edit(path, "gap_ns              =  3.88000e+00", "gap_ns              =  3.50000e+00")
+    assert datasheet.read_phases(path)["gap_ns"] == 3.5
+    edit(path, "gap_ns              =  3.50000e+00", "gap_ns              =  3.88000e+00")
+    with pytest.raises(ValueError, match="not the least of the two gaps, 3.5"):
+        datasheet.read_phases(path)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("p2_high_ns          =  2.44220e+02\n", "", "has no p2_high_ns"),
+    ("gap_track_ns        =  3.88000e+00", "gap_track_ns        =   failed", "not a number"),
+    ("gap_ns              =  3.88000e+00", "gap_ns              =  4.25000e+00", "not the least"),
+    ("p1_high_ns          =  2.47280e+02", "p1_high_ns = 247.28\np1_high_ns = 247.28", "twice"),
+    ("clk_rise_s", "Error: measure clk_rise_s failed\nclk_rise_s", "ngspice reported"),
+])
+def test_garbled_phases_log_fails(run, old, new, reason):
+    edit(spec(run) / "phases" / "tt" / "run.log", old, new)
+    with pytest.raises(ValueError, match=reason):
+        datasheet.load_phases(run)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("phase_gap,ss_cold,7.08", "phase_gap,ss_cold,7.5", "gives gap_ns 7.08, values.csv 7.5 at ss_cold"),
+    ("phase_gap,ff_hot,2.54,ns,schematic\n", "", "no phase_gap figure at ff_hot"),
+    ("phase_gap,ff_hot,2.54", "phase_gap,ff_cold,2.54", "none of"),
+])
+def test_values_that_miss_or_disagree_fail(run, old, new, reason):
+    edit(spec(run) / "values.csv", old, new)
+    with pytest.raises(ValueError, match=reason):
+        datasheet.load_phases(run)
+
+
+def test_missing_phases_corner_fails(run):
+    shutil.rmtree(spec(run) / "phases" / "ff_hot")
+    with pytest.raises(ValueError, match="phases folder .*ff_hot is missing"):
+        datasheet.load_phases(run)
+
+
+def test_table_replaces_only_the_phase_timing_table(cases):
+    text = (cases / "datasheet" / "datasheet.md").read_text()
+    table = ["| interval | tt, ns |", "|---|---|", "| p1 high (track) | 247.28 |"]
+    lines = datasheet.with_phase_table(text, table).split("\n")
+    start = lines.index("| interval | tt, ns |")
+    assert lines[start - 2:start + 5] == ["The table gives the phase edges at half the supply.", "", *table, "",
+                                          "The gaps come from res_high_po and MIM delays."]
+    assert "9.99" not in "\n".join(lines)
+    assert lines[-4:] == ["| pin | direction |", "|---|---|", "| vin | input |", ""]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("### Phase timing", "### Phases", "0 '### Phase timing' headings"),
+    ("| interval |", "| edge |", "holds no table"),
+])
+def test_document_without_the_table_fails(cases, old, new, reason):
+    text = (cases / "datasheet" / "datasheet.md").read_text().replace(old, new)
+    with pytest.raises(ValueError, match=reason):
+        datasheet.with_phase_table(text, ["| interval |"])
+
+
 # whole command
 
 def png_size(path):
@@ -284,6 +375,26 @@ def test_command_draws_every_plot(run, cases, tmp_path):
                      "ron_levels.png"]
     for name in names:
         assert png_size(output / name) == (700, 320)
+
+
+def test_command_rewrites_the_phase_table(run, cases, tmp_path):
+    document = tmp_path / "datasheet.md"
+    shutil.copy(cases / "datasheet" / "datasheet.md", document)
+    arguments = [str(run), str(tmp_path / "datasheet"), "--limits", str(cases / "datasheet" / "limits.toml")]
+    assert datasheet.main(arguments + ["--document", str(document)]) == 0
+    assert PHASE_TABLE in document.read_text()
+
+
+def test_command_leaves_the_document_when_a_phases_corner_is_missing(run, cases, tmp_path, capsys):
+    shutil.rmtree(spec(run) / "phases" / "ss_cold")
+    document = tmp_path / "datasheet.md"
+    shutil.copy(cases / "datasheet" / "datasheet.md", document)
+    output = tmp_path / "datasheet"
+    arguments = [str(run), str(output), "--limits", str(cases / "datasheet" / "limits.toml")]
+    assert datasheet.main(arguments + ["--document", str(document)]) == 1
+    assert "phases/ss_cold is missing" in capsys.readouterr().err
+    assert document.read_text() == (cases / "datasheet" / "datasheet.md").read_text()
+    assert not output.exists()
 
 
 def test_command_draws_nothing_when_an_input_is_missing(run, cases, tmp_path, capsys):

@@ -192,6 +192,39 @@ def test_fit_sampling_wrong_columns_fails():
         model.fit_sampling(np.zeros((100, 10)), 1.8)
 
 
+# resistance swing
+
+@pytest.mark.parametrize("values, swing", [
+    ([250.0, 281.0, 312.0, 344.0, 375.0], 125.0),
+    ([375.0, 344.0, 312.0, 281.0, 250.0], 125.0),
+    ([300.0, 280.0, 350.0, 290.0, 310.0], 70.0),
+])
+def test_ron_swing_is_greatest_less_least(values, swing):
+    assert model.ron_swing(values) == pytest.approx(swing)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([250.0, 281.0, 312.0, 344.0], "4 values"),
+    ([250.0, 281.0, float("nan"), 344.0, 375.0], "NaN"),
+])
+def test_ron_swing_of_a_garbled_fit_fails(values, message):
+    with pytest.raises(ValueError, match=message):
+        model.ron_swing(values)
+
+
+def test_settle_bench_prints_the_swing_of_the_fit(monkeypatch, tmp_path):
+    told = {"dir": str(tmp_path), "header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice"),
+            "vdd": "1.8", "vcm": "0.8", "ibias": "1e-05", "corner": "tt"}
+    fitted = parameters(switch_ohm=[260.0, 240.0, 300.0, 330.0, 410.0])
+    printed = "error_mv = 0.05\nheld_fast = 1.19\nheld_slow = 1.19005\n"
+    monkeypatch.setattr(model, "_environment", lambda: told)
+    monkeypatch.setattr(model, "characterise", lambda _: (fitted, tmp_path / "params.txt"))
+    monkeypatch.setattr(model, "run_model", lambda *_: printed)
+    monkeypatch.setattr(model, "settle_deck", lambda *_: "")
+    monkeypatch.setattr(model.trim, "run_deck", lambda *_: (printed, ""))
+    assert model.settle_bench()["ron_swing_ohm"] == pytest.approx(170.0)
+
+
 # offsets and records
 
 def test_offsets_scaled_to_the_held_output():

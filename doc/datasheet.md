@@ -63,21 +63,24 @@ clk rises. In track, vout rests near vcm.
 
 ### Phase timing
 
-The table gives the phase edges of the macro as built, measured at half the supply in one transient of the whole
-macro at each corner. The deck was the function bench's deck of the CI run of commit 34eac85 with the phases saved
-and a 20 ps step limit, run outside the project on that run's netlist (extracted core). clk came from a source with
-1 ns edges through 50 Ω.
+The table gives the phase edges of the macro as built, measured at half the supply by the phases bench in one
+transient of the whole macro at each corner, with clk from a source with 1 ns edges through 50 Ω. The edges are
+those of the fifth period, after four periods in which the inner rails of the phase generator settle, and the step
+is held to 20 ps or less from 1 ns before each clock edge to 20 ns after it. The least of the two gaps is the row
+phase_gap, which must be at least 1 ns. `make datasheet` writes the table from the bench's figures in the run
+folder of `make signoff`. The present figures come from the bench run alone at each corner (`signoff sim`) on cells
+and layout unchanged since the CI run of commit aca3541 (extracted core).
 
 | interval | tt, ns | ss_cold, ns | ff_hot, ns |
 |---|---|---|---|
-| clk falls to p1e falls (sampling instant) | 1.40 | 2.65 | 0.97 |
-| p1e falls to p1 falls | 1.78 | 3.47 | 1.11 |
-| p1 falls to p2 rises (gap) | 4.26 | 8.17 | 2.70 |
-| clk rises to p2 falls | 1.65 | 3.09 | 1.13 |
-| p2 falls to p1e rises (gap) | 3.88 | 7.19 | 2.54 |
+| clk falls to p1e falls (sampling instant) | 1.40 | 2.66 | 0.96 |
+| p1e falls to p1 falls | 1.74 | 3.40 | 1.09 |
+| p1 falls to p2 rises (gap) | 4.20 | 8.06 | 2.66 |
+| clk rises to p2 falls | 1.65 | 3.08 | 1.12 |
+| p2 falls to p1e rises (gap) | 3.82 | 7.08 | 2.50 |
 | p1e rises to p1 rises | 0.37 | 0.68 | 0.27 |
-| p1 high (track) | 247.3 | 245.2 | 248.1 |
-| p2 high (hold) | 244.2 | 238.8 | 246.4 |
+| p1 high (track) | 247.29 | 245.21 | 248.16 |
+| p2 high (hold) | 244.32 | 238.97 | 246.41 |
 
 The gaps come from res_high_po and MIM delays, and p1 falls after p1e through a delay of the same kind. The phase
 logic runs between inner rails a little inside the supply, made by res_high_po dividers. The drivers of p1, p1b, p1e
