@@ -20,7 +20,7 @@ XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 mult=1 m=1 $ ga
 
 * input gate
 * A transmission gate driven from the logic, not from the boosted gate, joins the bottom plate to vin only
-* while Mbottom is off, so vin never sees a path to vss.
+* while Mbottom is off, so vin never sees a path to vss. en and clear are a break-before-make pair of NORs.
 XMinputn bottom en vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -34,43 +34,43 @@ XMcharge top gate vddl top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 XMbottom bottom clear vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.02333 nrs=0.02333 sa=0 sb=0 sd=0 mult=1 m=1 $ holds the bottom plate while the gate takes its charge
 XMpull steer track vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum, its channel charge kicks steer at track start
 XMguard gate vddl stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1 $ keeps the boosted gate off Moff
-XMoff stack discharge vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum overlap, its turn-off pulls the gate below vss
+XMoff stack clear off_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1 $ the gate empties as soon as clear rises
+XMrest off_stack p1b vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 
 * clock logic
 * At track start the gate takes its charge while Mbottom holds the bottom plate, and the input gate opens
-* only after clear has fallen. At hold start the input gate closes, then clear rises, and only then is the
-* gate discharged. Either order the other way round lifts the top plate more than vdd above the gate of
-* Mcharge or joins vin to vss. The input gate and clear form a break-before-make pair.
+* only after clear has fallen. At hold start the input gate closes first, and clear then turns on Mbottom
+* and the gate's discharge path together. Mbottom is far stronger than the stack of Mguard, Moff and Mrest,
+* so the bottom plate reaches vss before the gate falls. Either order the other way round lifts the top
+* plate more than vdd above the gate of Mcharge or joins vin to vss.
+* The input gate's drivers run on the inner rails too, because rail-to-rail drivers there were kicked
+* past the supply by their own input edges.
 XMlaten late p1b vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
 XMlatep late p1b vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XClate late vss sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 mult=1 m=1 $ about 0.5 ns of overlap
+XClate late vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 mult=1 m=1 $ holds the bottom plate until the gate has its charge at ss_cold
 XMreqna reqb p1 mreq_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
 XMreqnb mreq_stack late vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMreqpa reqb p1 vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMreqpb reqb late vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMreqn req reqb vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMreqp req reqb vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMclearna clear req vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
+XMreqpa reqb p1 vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XMreqpb reqb late vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+* clear is the AND-OR-invert of p1, late and en, so it needs no inverted copy of the request
+XMclearna clear p1 mclear_nstack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 mult=1 m=1
+XMclearnc mclear_nstack late vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 mult=1 m=1
 XMclearnb clear en vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMclearpa mclear_stack req vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMclearpb clear en mclear_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMclearbn clearb clear vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
+XMclearpa mclear_stack p1 vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMclearpc mclear_stack late vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMclearpb clear en mclear_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMclearbn clearb clear vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 XMclearbp clearb clear vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenna eni reqb vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMennb eni clear vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenpa men_stack reqb vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenpb eni clear men_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenin enbi eni vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenip enbi eni vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-* the input gate's drivers swing rail to rail from inputs on the inner rails
-XMenbn enb eni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenbp enb eni vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenn en enbi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMenp en enbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
+XMenna en reqb vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMennb en clear vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
+XMenpa men_stack reqb vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMenpb en clear men_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMenbn enb en vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
+XMenbp enb en vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
 XMdischargena discharge p1 vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
 XMdischargenb discharge clearb vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
-XMdischargepa mdischarge_stack p1 vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 mult=1 m=1
-XMdischargepb discharge clearb mdischarge_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 mult=1 m=1
+XMdischargepa mdischarge_stack p1 vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.04667 nrs=0.04667 sa=0 sb=0 sd=0 mult=1 m=1
+XMdischargepb discharge clearb mdischarge_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.04667 nrs=0.04667 sa=0 sb=0 sd=0 mult=1 m=1
 XMtrackn track discharge vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
 XMtrackp track discharge vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.1667 nrs=0.1667 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -81,6 +81,7 @@ XCtrack track vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1
 XCclear clear vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1 $ holds clear within the supply against the kicks of late, track and discharge beside it
 XCstack stack vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
+XCenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ keeps the input gate's pfet within the supply as the gate closes
 XCsteer steer vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1
 
 .ends ebesh_bootsw

@@ -21,35 +21,32 @@ TRANSISTORS = [
     ("Mbottom", "nfet_01v8", "bottom", "clear", "vss", "vss", 6, 0.15),
     ("Mpull", "pfet_01v8", "steer", "track", "vddl", "vdd", 0.42, 0.15),
     ("Mguard", "nfet_01v8", "gate", "vddl", "stack", "vss", 2, 0.15),
-    ("Moff", "nfet_01v8", "stack", "discharge", "vssh", "vss", 0.42, 0.15),
+    ("Moff", "nfet_01v8", "stack", "clear", "off_stack", "vss", 2, 0.15),
+    ("Mrest", "nfet_01v8", "off_stack", "p1b", "vssh", "vss", 2, 0.15),
     ("Mlaten", "nfet_01v8", "late", "p1b", "vssh", "vss", 0.42, 0.15),
     ("Mlatep", "pfet_01v8", "late", "p1b", "vddl", "vdd", 0.42, 0.15),
     ("Mreqna", "nfet_01v8", "reqb", "p1", "mreq_stack", "vss", 0.42, 0.15),
     ("Mreqnb", "nfet_01v8", "mreq_stack", "late", "vssh", "vss", 0.42, 0.15),
-    ("Mreqpa", "pfet_01v8", "reqb", "p1", "vddl", "vdd", 0.42, 0.15),
-    ("Mreqpb", "pfet_01v8", "reqb", "late", "vddl", "vdd", 0.42, 0.15),
-    ("Mreqn", "nfet_01v8", "req", "reqb", "vssh", "vss", 0.42, 0.15),
-    ("Mreqp", "pfet_01v8", "req", "reqb", "vddl", "vdd", 0.42, 0.15),
-    ("Mclearna", "nfet_01v8", "clear", "req", "vssh", "vss", 0.42, 0.15),
+    ("Mreqpa", "pfet_01v8", "reqb", "p1", "vddl", "vdd", 1, 0.15),
+    ("Mreqpb", "pfet_01v8", "reqb", "late", "vddl", "vdd", 1, 0.15),
+    ("Mclearna", "nfet_01v8", "clear", "p1", "mclear_nstack", "vss", 0.84, 0.15),
+    ("Mclearnc", "nfet_01v8", "mclear_nstack", "late", "vssh", "vss", 0.84, 0.15),
     ("Mclearnb", "nfet_01v8", "clear", "en", "vssh", "vss", 0.42, 0.15),
-    ("Mclearpa", "pfet_01v8", "mclear_stack", "req", "vddl", "vdd", 0.42, 0.15),
-    ("Mclearpb", "pfet_01v8", "clear", "en", "mclear_stack", "vdd", 0.42, 0.15),
-    ("Mclearbn", "nfet_01v8", "clearb", "clear", "vssh", "vss", 0.42, 0.15),
+    ("Mclearpa", "pfet_01v8", "mclear_stack", "p1", "vddl", "vdd", 2, 0.15),
+    ("Mclearpc", "pfet_01v8", "mclear_stack", "late", "vddl", "vdd", 2, 0.15),
+    ("Mclearpb", "pfet_01v8", "clear", "en", "mclear_stack", "vdd", 2, 0.15),
+    ("Mclearbn", "nfet_01v8", "clearb", "clear", "vssh", "vss", 2, 0.15),
     ("Mclearbp", "pfet_01v8", "clearb", "clear", "vddl", "vdd", 0.42, 0.15),
-    ("Menna", "nfet_01v8", "eni", "reqb", "vssh", "vss", 0.42, 0.15),
-    ("Mennb", "nfet_01v8", "eni", "clear", "vssh", "vss", 0.42, 0.15),
-    ("Menpa", "pfet_01v8", "men_stack", "reqb", "vddl", "vdd", 0.42, 0.15),
-    ("Menpb", "pfet_01v8", "eni", "clear", "men_stack", "vdd", 0.42, 0.15),
-    ("Menin", "nfet_01v8", "enbi", "eni", "vssh", "vss", 0.42, 0.15),
-    ("Menip", "pfet_01v8", "enbi", "eni", "vddl", "vdd", 0.42, 0.15),
-    ("Menbn", "nfet_01v8", "enb", "eni", "vss", "vss", 0.42, 0.15),
-    ("Menbp", "pfet_01v8", "enb", "eni", "vdd", "vdd", 0.42, 0.15),
-    ("Menn", "nfet_01v8", "en", "enbi", "vss", "vss", 0.42, 0.15),
-    ("Menp", "pfet_01v8", "en", "enbi", "vdd", "vdd", 0.42, 0.15),
+    ("Menna", "nfet_01v8", "en", "reqb", "vssh", "vss", 2, 0.15),
+    ("Mennb", "nfet_01v8", "en", "clear", "vssh", "vss", 0.42, 0.15),
+    ("Menpa", "pfet_01v8", "men_stack", "reqb", "vddl", "vdd", 2, 0.15),
+    ("Menpb", "pfet_01v8", "en", "clear", "men_stack", "vdd", 2, 0.15),
+    ("Menbn", "nfet_01v8", "enb", "en", "vssh", "vss", 1, 0.15),
+    ("Menbp", "pfet_01v8", "enb", "en", "vddl", "vdd", 1, 0.15),
     ("Mdischargena", "nfet_01v8", "discharge", "p1", "vssh", "vss", 0.42, 0.15),
     ("Mdischargenb", "nfet_01v8", "discharge", "clearb", "vssh", "vss", 0.42, 0.15),
-    ("Mdischargepa", "pfet_01v8", "mdischarge_stack", "p1", "vddl", "vdd", 0.84, 0.15),
-    ("Mdischargepb", "pfet_01v8", "discharge", "clearb", "mdischarge_stack", "vdd", 0.84, 0.15),
+    ("Mdischargepa", "pfet_01v8", "mdischarge_stack", "p1", "vddl", "vdd", 3, 0.15),
+    ("Mdischargepb", "pfet_01v8", "discharge", "clearb", "mdischarge_stack", "vdd", 3, 0.15),
     ("Mtrackn", "nfet_01v8", "track", "discharge", "vssh", "vss", 0.42, 0.15),
     ("Mtrackp", "pfet_01v8", "track", "discharge", "vddl", "vdd", 0.84, 0.15),
     ("MS2", "nfet_01v8_lvt", "x", "p1e", "vcm", "vss", 22, 0.15),
@@ -65,12 +62,13 @@ CAPACITORS = [
     ("Cvddl", "vddl", "vss", 30, 30),
     ("Cvssh", "vssh", "vss", 30, 30),
     ("Cboost", "top", "bottom", 10.5, 10.5),
-    ("Clate", "late", "vss", 3.0, 3.0),
+    ("Clate", "late", "vss", 4.5, 4.5),
     ("Ctrack", "track", "vss", 2, 2),
     ("Cdischarge", "discharge", "vss", 4, 4),
     ("Cclear", "clear", "vss", 4, 4),
     ("Cstack", "stack", "vss", 2, 2),
     ("Csteer", "steer", "vss", 3, 3),
+    ("Cenb", "enb", "vss", 3, 3),
 ]
 # res_high_po W=0.35: name, first end, second end, L, segments in series
 # Every extra pair of heads adds about 960 ohm in the kit's model, so Rmid is drawn in two segments
@@ -92,27 +90,27 @@ ROW = [
     ("pocket", "vdd", "bottom", ["MS1"]),
     "Mfollow", "ptap", "Mguard",
     ("well", "top", ["Mtop", "Mcharge"]),
-    "ptap", "Minputn", "Mbottom", "Mkick", "Moff", "Mlaten", "Mreqna", "Mreqnb", "Mreqn", "Mclearna", "Mclearnb",
-    "ptap", "Mclearbn", "Menna", "Mennb", "Menin", "Menbn", "Menn", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
-    ("well", "vdd", ["Minputp", "Mpull", "Mlatep", "Mreqpa", "Mreqpb", "Mreqp", "Mclearpa", "Mclearpb", "Mclearbp"]),
-    ("well", "vdd", ["Menpa", "Menpb", "Menip", "Menbp", "Menp", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
+    "ptap", "Minputn", "Mbottom", "Mkick", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
+    "ptap", "Mclearbn", "Menna", "Mennb", "Menbn", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
+    ("well", "vdd", ["Minputp", "Mpull", "Mlatep", "Mreqpa", "Mreqpb", "Mclearpa", "Mclearpc", "Mclearpb", "Mclearbp"]),
+    ("well", "vdd", ["Menpa", "Menpb", "Menbp", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
     "ptap", "MS4n", "MS3", "MS5", "MS2", "ptap",
 ]
 # tracks below the row (source, drain, taps, small MIM) from the row down, and above it (gates, rails)
 # x lies between two vss tracks, and vin is the track nearest the row, so that the input's strips
 # run short and stay at the far end of the row from x.
-LOWER = ["vin", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a", "vss", "bottom",
-         "vddl", "vssh", "steer", "stack", "late", "mreq_stack", "reqb", "req", "clear", "mclear_stack", "clearb",
-         "eni", "men_stack", "enbi", "en", "enb", "discharge", "mdischarge_stack", "track"]
-UPPER = ["p2b", "p2", "p1e", "p1", "p1b", "steer", "track", "late", "reqb", "req", "clear", "clearb", "eni", "enbi",
-         "en", "enb", "discharge", "vddl", "vssh", "vss", "vdd"]
+LOWER = ["vin", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a", "bottom",
+         "steer", "vss", "vddl", "vssh", "stack", "late", "mreq_stack", "reqb", "clear", "mclear_nstack", "mclear_stack", "clearb",
+         "men_stack", "en", "off_stack", "enb", "discharge", "mdischarge_stack", "track"]
+UPPER = ["p2b", "p2", "p1e", "p1", "p1b", "steer", "track", "late", "reqb", "clear", "clearb",
+         "en", "discharge", "enb", "vddl", "vssh", "vss", "vdd"]
 # The boosted nodes have no tracks. They run on short bars of their own between the row and the
 # tracks, which reach only the bootstrap's devices, under the boost capacitor's bottom plate.
 NEAR_LOWER = ["gate", "top"]
 NEAR_UPPER = ["gate"]
 BOOST = "Cboost"
 # small MIM below the lower tracks, left to right; rail dividers and decoupling above the upper tracks
-LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer"]
+LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer", "Cenb"]
 # the short dividers sit above Rmid's bodies
 UPPER_BAND = [("Rmid", ["Rtop", "Rbot"]), "Cvddl", "Cvssh"]
 PORTS = ["vin", "vout", "vcm", "inn", "p1", "p1b", "p1e", "p2", "p2b", "vdd", "vss"]
