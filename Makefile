@@ -3,7 +3,7 @@ CONFIG = signoff/ebesh.toml
 DEMO = build/demo
 LAYOUT = build/layout
 CROSSINGS = slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES = function settle thd feedthrough loop noise supply startup stress
+CROSSING_BENCHES = function settle thd feedthrough loop noise supply startup stress kick
 
 .PHONY: deps test demo signoff ron crossings layout layout-png model logic flow datasheet results clean
 

@@ -13,16 +13,16 @@ XCvssh vssh vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 mult=1 m=1
 * sampling switch
 * S1 sits alone in an isolated p-well whose tap is the bottom plate, so its body follows vin in track and
 * rests at vss in hold. The deep n-well under it and its n-well ring are tied to vdd.
-XMS1 a gate vin bottom sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 mult=1 m=1 $ Ron 130 ohm at ss_cold, swing 40 ohm
+XMS1 a gate vin bottom sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 mult=1 m=1 $ the track time constant moves by 29 ohm of Ron over the input range at ss_cold
 
 * boost capacitor
-XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 mult=1 m=1 $ gate at about 0.87*vddl above vin after sharing with its parasitics
+XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 mult=1 m=1 $ a 14.5 um square gained nothing at ss_cold, since S1 no longer sets THD there
 
 * input gate
 * A transmission gate driven from the logic, not from the boosted gate, joins the bottom plate to vin only
 * while Mbottom is off, so vin never sees a path to vss. en and clear are a break-before-make pair of NORs.
-XMinputn bottom en vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=1 m=1
-XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+XMinputn bottom en vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.056 nrs=0.056 sa=0 sb=0 sd=0 mult=1 m=1 $ weakest near vcm at ss_cold, where a slow bottom plate lags vin and raises Ron
+XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0 mult=1 m=1 $ wider adds junction charge at each track start
 
 * track side
 XMtop gate steer top top sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.09333 nrs=0.09333 sa=0 sb=0 sd=0 mult=1 m=1 $ well on top, the highest node, narrow to slow the charge share

@@ -5,7 +5,9 @@ The plan was read against the specification before design work started, and each
 the architecture. Findings R1 to R9 came from the first reading of the plan, and C1 to C4 from a second reading
 of the plan and the specification. Both readings were done by hand calculation, and no circuit was simulated for
 them. R10 to R14 came from a reading of the first cut as built, against the specification and the changed plan,
-again by hand calculation, and R11 was confirmed from the trim bench's own logs of a CI run. The last column names
+again by hand calculation, and R11 was confirmed from the trim bench's own logs of a CI run. EB-1 came from a reading of
+the plan's work beyond the specification, and R15 to R17 from a reading of the drawn core and the model as landed,
+both by hand calculation against the netlists and failure notes. The last column names
 the bench or test that covers each case now, or says that the part is not built yet.
 
 .. list-table::
@@ -149,3 +151,33 @@ the bench or test that covers each case now, or says that the part is not built 
        taken over the whole run. At tt and ss_cold every device came within 0.33 mV of the old deck's figure, in
        about 55 s against about 225 s (schematic).
      - per-bench times printed by CI
+   * - R15
+     - thd_model is a stretch row and gates nothing, so while it missed −72 dBc at ss_cold (−70.8 dBc) the
+       signoff verdict was PASS and nothing that CI printed showed the miss.
+     - an unmet figure not printed
+     - While a stretch row misses at any corner, it stands in signoff/pending under a key with no colon, with its
+       best figure, and CI prints that list.
+     - signoff/pending as printed by CI; the model_thd bench at every corner
+   * - R16
+     - The datasheet's phase timing table came from a deck run outside the project on one commit's netlist.
+     - a figure no run of the project makes
+     - The phases bench prints every interval of the table at each corner, with a row on the least p1 to p2
+       gap (at least 1 ns, from the phase plan), and the datasheet takes the table from that bench's run.
+     - phases bench, row phase_gap
+   * - R17
+     - The noise row ran at trim code 0 only, where the trim DAC's sinks and steering devices add least.
+     - the locked row judges the quietest code
+     - The noise deck runs codes 0, +15 and −15 and prints the worst. The operating-point check compares the
+       held output with the parked output at the same code, since the trim itself moves both by up to 10 mV.
+     - noise bench, rows noise and noise_operating_point
+   * - EB-1
+     - Minput, S1, Mfollow and Mcharge shared the boosted gate, so at each hold start Minput and Mbottom joined
+       vin to vss (about 2 pC drawn from the source at tt), and at each track start the same path conducted
+       until clear fell. No reordering can mend it while Minput hangs on the boosted gate.
+     - a signal-dependent load on the source, twice a sample
+     - Minput is replaced by an lvt transmission gate driven from the logic on the inner rails. Its enable and
+       clear are a break-before-make pair of NOR gates, so the gate opens before clear rises at a hold start and
+       closes only after clear falls at a track start, and the hold start keeps clear before the gate's
+       discharge. S1 sits in an isolated p-well with its body on the bottom plate.
+     - kick bench, row edge_charge (charge from the source over 30 ns after each edge, DC input at 0.4, 0.8 and
+       1.2 V, at most 0.1 pC); well bench, row junction_forward

@@ -59,3 +59,14 @@ The measurements point to the wiring of the gate first and of the top second. Ea
 to vss, vddl or steer cost between 0.2 and 0.45 dB at ss_cold, and the 23.4 fF to nets that stay put cost 0.27 dB/fF
 on average. Both nets should therefore run beside or over the bottom plate's own wiring, where a shield tied to
 bottom turns the same capacitance into boost capacitance.
+
+## Fix
+
+In the reworked core, gate and top run on short met2 bars between the transistor row and the track bundles, under
+the boost capacitor's bottom plate, and reach only S1, Mfollow, Mguard, Mtop and Mcharge. Their extracted
+capacitance to nets that stay put in track fell from 13.0 to 3.0 fF on gate and from 10.4 to 3.5 fF on top, and
+Minput's gate is no longer on the boosted node. With S1's body on the bottom plate as well, THD at ss_cold on the
+extracted core rose from −70.0 to −77.7 dBc in the first version of the rework (thd bench), and tt and ff_hot moved
+from −81.1 and −83.7 to better than −95 dBc. The bottom plate's own track now runs between a and steer, which move
+with vin in track, and its capacitance to fixed nets fell from 22 to 14 fF, which cut the charge drawn at a track
+start from 0.101 to 0.090 pC at tt (kick bench).

@@ -1,5 +1,8 @@
 # Input pulled down at each hold start
 
+This note records the fault and three attempts that left the bootstrap unchanged. The fault is now mended by an
+input transmission gate driven from the logic (Mended, at the end).
+
 The bottom plate of the boost capacitor is cleared to vss as soon as track ends, through the NAND of p1 and late,
 while the gate of S1 is discharged only after late has fallen, through the NOR of the same two. For about 1.5 ns at
 each hold start Minput and Mbottom are both on and join vin to vss. With a 1.2 V input the pin fell to 0.38 V
@@ -66,3 +69,15 @@ Attempt 2 kept the boost in track (2.434 V, extracted, build/pull/pe) and failed
 Mlaten. A version that delays the fall of late without a long channel on late and leaves the rise of late at track
 start as it is, for example a stack of minimum nfets for Mlaten, is the next step. A stack changes the transistor
 row, so the patch of the planted layout fault must be remade with it.
+
+## Mended
+
+Minput is gone. An lvt transmission gate (Minputn and Minputp) joins the bottom plate to vin, driven from the logic
+on the inner rails, and its enable en and clear are a break-before-make pair of NOR gates, so vin never sees Mbottom.
+The kick bench measures the charge drawn from the 1 kΩ source in the 30 ns after each clock edge with DC inputs of
+0.4, 0.8 and 1.2 V. Before the change it read 2.02 pC at tt, 3.48 pC at ss_cold and 1.43 pC at ff_hot, all at a hold
+start and 1.2 V, and up to 0.56 pC at a track start (kick bench on the extracted core of commit ac25b75). The hold
+start now draws at most about 0.04 pC, the channel charge of S1 and of the gate itself, and the track start about
+0.09 pC at 1.2 V, most of it the charge that lifts the bottom plate and its parasitics to vin. The figures at each
+corner are in the datasheet. The slow hold-start sequence of the first version of this change is described in
+S1 still on when S4 closed at the slow corner.

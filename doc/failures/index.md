@@ -9,3 +9,9 @@ not kept in it.
 
 The power-up notes of the trim DAC read in order: Trim DAC sinks float at power-up, Trim DAC sinks given a path to vdd, and
 Trim replica mirror over the supply at power-up.
+
+The notes of the input switch rework read in order: Input pulled down at each hold start, Wiring capacitance on the
+boosted nodes, S1 still on when S4 closed at the slow corner, Input gate drivers kicked past the supply, S1's well
+forward-biased during the supply ramp, and THD at ss_cold short of the design target. Run names in these notes
+(a1_thd_sc, b4_kick_ss_cold and the like) are `signoff sim` runs of one bench at one corner, made while designing
+and not kept in the project.
