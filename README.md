@@ -5,10 +5,13 @@ onto 1.5 pF with 12-bit settling, from a 1.6 to 1.95 V supply over −40 to 105 
 ADC in the multiplexed biopotential and PPG channel of a wearable patch. A signed 5-bit current trim in the op-amp's
 first stage cancels its offset, and the production trim procedure that sets the code ships with it.
 
-The input switch is a constant-overdrive bootstrapped NMOS. Sampling is bottom-plate: S2 opens first at vcm, so the
-charge of the input switch never reaches the held value, and S2 also closes first, so x stays at vcm while S1 drives
-a to the new input. In hold, Cs is flipped across a two-stage Miller op-amp,
-which gives a gain of one with no capacitor ratio.
+The input switch is a constant-overdrive bootstrapped NMOS. It sits in an isolated p-well whose body follows the
+boost capacitor's bottom plate, vin in track and vss in hold, so neither the body effect nor the input level moves
+its on-resistance much. The bottom plate reaches vin through a transmission gate driven from the logic, which is
+open whenever the plate is held at vss, so the source never sees a path to ground. Sampling is bottom-plate: S2
+opens first at vcm, so the charge of the input switch never reaches the held value, and S2 also closes first, so x
+stays at vcm while S1 drives a to the new input. In hold, Cs is flipped across a two-stage Miller op-amp, which gives
+a gain of one with no capacitor ratio.
 
 ```
                     track: S1, S2, S3 closed          hold: S4, S5 closed
@@ -117,8 +120,14 @@ about 290 µA against the plan's 185 µA.
 p1e follows the track request without the gap delay, so S2 closes 0.3 ns before p1 rises and about 1.8 ns before S1
 conducts at tt, and x no longer follows a at track start. The 0.13 pF plate load that once kept x within the supply
 is gone, and the held offset now moves 1.03 times as far as the parked one between trim codes, against 1.11 before.
-The trim replica is driven by vcm/44 in place of vcm/38. doc/failures/ holds a note for each of these changes and for
-every other failure met on the way.
+The trim replica is driven by vcm/44 in place of vcm/38.
+
+The plan asks for the input gate that joins the bootstrap's bottom plate to vin to be driven rail to rail. It runs
+on the inner rails like the rest of the bootstrap's logic, because rail-to-rail drivers there were kicked past the
+supply by their own input edges (stress bench at ss_cold, extracted core). Its devices are lvt, so the 65 mV lost
+at each rail leaves it conducting over the whole input range. The gate's discharge path opens as soon as clear
+rises, rather than after a separate discharge gate, so that S1 is off before S4 closes at ss_cold.
+doc/failures/ holds a note for each of these changes and for every other failure met on the way.
 
 ## Getting started
 
@@ -246,21 +255,22 @@ code is picked from the first session's results.
 ![the drawn core](doc/ebesh_core.png)
 
 ebesh_core is drawn by layout/core.py with klayout.db from the kit's layers, and `make layout` writes it to
-build/layout/. The transistors sit in one row, with S1 at the input end, the bootstrap logic and its two wells (the
-boosted node `top` for Mtop and Mcharge, vdd for the others), then S4, S3, S5 and S2 beside the array. The eight
+build/layout/. The transistors sit in one row. S1 stands alone at the input end in an isolated p-well on deep
+n-well, whose ring and deep n-well are tied to vdd and whose p-taps are the boost capacitor's bottom plate. The
+boosted gate and the top plate run on short met2 bars between the row and the track bundles, under the boost
+capacitor's bottom plate, and reach only S1, Mfollow, Mguard, Mtop and Mcharge. The bootstrap logic follows with its
+wells (the top plate for Mtop and Mcharge, vdd for the others), then S4, S3, S5 and S2 beside the array. The eight
 units of Cs sit in the middle of a 6 × 4 grid with the sixteen dummies around them, and x runs on met4 over the top
 plates between two vss tracks, so vin and the clock tracks never run beside it. The rail dividers' decoupling
-capacitors sit above the row. The cell is 145.2 × 86.5 µm and has 27 MOS (35 fingers), 33 MIM capacitors and 3
+capacitors sit above the row. The cell is 175.7 × 88.1 µm and has 43 MOS (53 fingers), 34 MIM capacitors and 3
 res_high_po resistors, Rmid in two segments of 49 µm because each extra pair of resistor heads adds about 960 Ω.
 
 signoff/ebesh_core.toml holds the core to zero errors in Magic's and KLayout's DRC, an LVS match in netgen, and the
 row coupling, at most 0.12 fF from vin to x in hold, which is 10 dB under the feedthrough limit with Cs at 1.5 pF.
 In signoff/ebesh.toml the core's extraction, with coupling capacitance, replaces its three cells in every bench,
-and those cells carry no wire loads of their own. The extraction of the CI run of commit 34eac85 holds no capacitor
-from vin to x at all, and the largest parasitics on x are 78 fF to a, mostly fringe of the unit plates, 12 fF to
-vss and 5 fF to vcm. The
-planted layout fault moves S1 between S5 and S2, next to x with no vss between them, and the coupling row reads
-0.71 fF.
+and those cells carry no wire loads of their own. Magic's extraction holds no junction of the isolated p-well or of
+the deep n-well, so those junctions are in no simulation (see Open items). The planted layout fault moves S1 with
+its well between S5 and S2, next to x with no vss between them, and the coupling row must catch it.
 
 ## Model
 
@@ -290,9 +300,17 @@ are in the datasheet.
 
 ## Open items
 
-signoff/pending lists what is not met, with its reason, and CI prints it. It holds one fault of the circuit that is
-found and not mended: the input is pulled toward vss for about 1.5 ns at each hold start, where Minput and Mbottom
-of the bootstrap are both on (1.2 V fell to 0.445 V through the 1 kΩ source at tt, extracted core). The held value
-is not affected, because S2 has already opened. Three recorded attempts at reversing the bootstrap's clear and
-discharge each missed the gate stress or the THD row on the extracted core
-(doc/failures/bootstrap_hold_start_input_pull.md).
+signoff/pending lists what is not met, with its reason, and CI prints it.
+
+- junction_forward: as the supply ramps, the phase generator comes up in track before the boost capacitor has ever
+  been charged, so the input gate joins S1's well to vin while S1 is off, and the well's junction to node a is
+  forward-biased by up to 0.66 V at ss_cold until the first hold start (doc/failures/s1_well_power_up.md). Every
+  later edge keeps the well within 0.033 V of zero bias.
+- The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
+  kit's model, which the kick bench therefore leaves out. It adds about 0.01 pC to the charge of a track start at
+  1.2 V, which would bring the worst corner near the 0.1 pC of the edge_charge row.
+- THD at ss_cold stays near −77.5 dBc on the extracted core against the −80 dBc design target of the input switch
+  rework, after three recorded attempts (doc/failures/thd_ss_cold_target.md). S1 no longer sets it.
+
+doc/crossings.md records two misses at the crossings that no corner row expresses: the kick bench draws 0.107 pC at
+fast_slow_passives, and the gate stress margin at slow_fast_passives is 28.4 mV against the 30 mV design target.

@@ -3,8 +3,8 @@
 The three corners of the configuration pair slow devices with the cold end and the high passives, and fast devices
 with the hot end and the low passives. The four crossings below are the other combinations that the specification's
 ranges allow. Each is a corner of crossings/ebesh_crossings.toml, which includes signoff/ebesh.toml, and
-`make crossings` runs the function, settle, thd, feedthrough, loop, noise, supply, startup and stress benches at all
-four, which between them exercise every block. The noise row runs at 105 °C at every crossing, as its row asks. The
+`make crossings` runs the function, settle, thd, feedthrough, loop, noise, supply, startup, stress and kick benches
+at all four, which between them exercise every block. The noise row runs at 105 °C at every crossing, as its row asks. The
 trim and power-up benches were not run at the crossings.
 
 | crossing | process, passives | vdd | temp | hazard |
@@ -73,3 +73,27 @@ The extracted core costs THD at the slow corners: at slow_fast_passives it is �
 schematic, the least margin of any crossing (0.7 dB), and at ss_cold −70.1 dBc against −78.7 dBc, both with HD2
 dominant. The lowest other margins are the park loop at slow_fast_passives (54.0° against 45°) and noise at
 fast_hot_low and slow_fast_passives (about 100 µV against 120 µV, an estimate from .noise and kT/C).
+
+## Extracted core after the input switch rework
+
+The function, thd, stress and kick benches at the four crossings on the circuit of commit 2da6514 (S1 in an isolated
+p-well with its body on the bottom plate, the input transmission gate in a break-before-make pair with clear, gate
+and top drawn short), with `signoff sim crossings/ebesh_crossings.toml function thd stress kick --corner
+slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives -j 4`, the core extracted and the other blocks as
+schematics. The table was written by `python3 -m ebesh.results ... --ran --netlist "extracted core"` from that
+run's values.csv. The other benches were not rerun on this circuit.
+
+| row | limit | unit | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives | status |
+|---|---|---|---|---|---|---|---|
+| function | ≤ 2 | mV | 0.2233 | 0.3053 | 0.2675 | 0.2634 | met (extracted core) |
+| thd | ≤ -66 | dBc | -88.69 | -88.23 | -80.18 | -89.11 | met (extracted core) |
+| gate_stress | ≥ 0 | mV | 48.54 | 42.9 | 28.45 | 58.28 | met (extracted core) |
+| edge_charge | ≤ 0.1 | pC | 0.09765 | 0.08998 | 0.08822 | 0.1069 | missed (extracted core) |
+
+THD now holds the −76 dBc design target at every crossing, with the least margin at slow_fast_passives (−80.2 dBc,
+against −66.7 dBc before the rework). The gate stress at slow_fast_passives is 28.4 mV, at Mrest of the bootstrap at
+a hold start, short of the 30 mV design target by 1.6 mV (it was 28.0 mV before). The kick bench draws 0.107 pC at
+fast_slow_passives at a track start with a 1.2 V input, over the 0.1 pC of the edge_charge row, which holds at the
+three corners of the configuration. That crossing pairs the highest supply, which sets the charge that lifts the
+bottom plate to vin, with high capacitors, so the same charge is larger there. Both misses are recorded here and not
+mended, since no corner of the configuration can express those crossings as a row.
