@@ -32,38 +32,37 @@ a gain of one with no capacitor ratio.
 
 ## Results
 
-The table gives the worst figure of each row at each corner from the CI run of commit aca3541 on 2026-12-23
-(`.ci/run` in a fresh clone), written by `make results` from that run's folder. Every analog bench of that run
-simulates the Magic extraction of the drawn core (ebesh_bootsw, ebesh_switches and ebesh_capsamp with their wiring
-and coupling capacitance) together with the schematics of the phase generator, op-amp, trim DAC and bias, which
-carry junction areas and estimated wire loads. The model rows use parameters that the same run fitted at the same
-corner. A reported row gives the range over its runs. The last six rows are the project's own. Every row held in
-that run, and its check failed only on five entries of signoff/pending under which nothing failed any more, which
-were removed after it. The three planted faults of signoff/ebesh.toml were caught, and signoff/ebesh_core.toml
-ended SIGNOFF PASS. The CI run of commit 474b71e, which changed only documents, the results script and
-signoff/pending, gave exactly the same figures in every row, and both configurations ended SIGNOFF PASS. That
-`.ci/run` took 1144 s with the machine to itself, 937 s of it in the specification check and 181 s in the faults.
+The table gives the worst figure of each row at each corner from the CI run of commit 2da6514 on 2026-12-23
+(`.ci/run` in a fresh clone with an empty HOME), written by `make results` from that run's folder. Every analog bench
+of that run simulates the Magic extraction of the drawn core (ebesh_bootsw, ebesh_switches and ebesh_capsamp with
+their wiring and coupling capacitance) together with the schematics of the phase generator, op-amp, trim DAC and
+bias, which carry junction areas and estimated wire loads. The model rows use parameters that the same run fitted
+at the same corner. A reported row gives the range over its runs. The rows from startup_low_supply down are the
+project's own. Every row held except junction_forward, which stands in signoff/pending (see Open items), so
+signoff/ebesh.toml ended SIGNOFF OPEN. Its three planted faults were caught (function_tt 400 mV, model_settling
+226 mV, logic_failures 9), and signoff/ebesh_core.toml ended SIGNOFF PASS. That `.ci/run` took 1459 s, 1176 s of it
+in the specification check and 260 s in the faults, while one other job shared the machine.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 2 | mV | 0.2443 |  |  | met (extracted core) |
-| function | ≤ 2 | mV | 0.2443 | 0.2618 | 0.3133 | met (extracted core) |
-| settling | ≤ 0.2 | mV | 0.0497 | 0.006661 | 0.03281 | met (extracted core) |
-| gain_error | reported | % | -0.07738 | -0.06893 | -0.097 | reported (extracted core) |
-| thd | ≤ -66 | dBc | -81.06 | -70.04 | -83.71 | met (extracted core) |
-| feedthrough | ≤ -72 | dB |  |  | -111.3 | met (extracted core) |
-| offset | ≤ 3 | mV | 0.3105 | 0.5245 | 0.9332 | met (extracted core) |
-| offset_untrimmed | reported | mV | 0.9385 to 6.533 | 0.9756 to 6.736 | 0.4366 to 6.03 | reported (extracted core) |
-| trim_step | ≤ 0.8 | mV | 0.6902 |  |  | met (extracted core) |
-| trim_step_corners | ≤ 0.8 | mV | 0.6902 | 0.6806 | 0.7145 | stretch, met (extracted core) |
-| trim_span | reported | mV | 8.083 to 9.884 | 7.752 to 9.733 | 8.479 to 10.21 | reported (extracted core) |
-| noise | ≤ 120 | uV | 92.96 | 87.49 | 99.87 | met (extracted core) |
-| phase_margin | ≥ 60 | deg | 74.33 | 79.61 | 67.92 | met (extracted core) |
-| supply_current | ≤ 400 | uA | 293.8 |  |  | met (extracted core) |
+| function_tt | ≤ 2 | mV | 0.2372 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2372 | 0.2533 | 0.2968 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.04943 | 0.004581 | 0.02692 | met (extracted core) |
+| gain_error | reported | % | -0.073 | -0.06785 | -0.08827 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -88.98 | -77.27 | -89.29 | met (extracted core) |
+| feedthrough | ≤ -72 | dB |  |  | -109.6 | met (extracted core) |
+| offset | ≤ 3 | mV | 0.3221 | 0.625 | 0.8566 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.6796 to 5.001 | 0.6866 to 5.171 | 0.3859 to 4.531 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.7316 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.7316 | 0.7219 | 0.7561 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.111 to 10.39 | 7.716 to 10.16 | 8.551 to 10.73 | reported (extracted core) |
+| noise | ≤ 120 | uV | 98.49 | 93.36 | 105.6 | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.31 | 79.58 | 67.91 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 294.8 |  |  | met (extracted core) |
 | startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
-| gate_stress | ≥ 0 | mV | 45.64 | 32.67 | 56.62 | met (extracted core) |
-| model_agreement | ≤ 0.05 | mV | 0.003349 | 0.0003594 | 0.02202 | met (model and extracted core) |
-| thd_model | ≤ -72 | dBc | -80.54 | -70.77 | -81.98 | stretch, missed (model) |
+| gate_stress | ≥ 0 | mV | 46.24 | 30.25 | 57.47 | met (extracted core) |
+| model_agreement | ≤ 0.05 | mV | 0.003077 | 0.002622 | 0.02791 | met (model and extracted core) |
+| thd_model | ≤ -72 | dBc | -85.79 | -79.96 | -86.05 | stretch, met (model) |
 | logic_failures | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | logic_unknowns | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | flow_setup_slow | ≥ 0 | ns | 4.159 |  |  | met (OpenROAD flow) |
@@ -72,28 +71,36 @@ signoff/pending, gave exactly the same figures in every row, and both configurat
 | flow_hold_fast | ≥ 0 | ns | 0.217 |  |  | met (OpenROAD flow) |
 | flow_violations | ≤ 0 |  | 0 |  |  | met (OpenROAD flow) |
 | startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
-| powerup_stress | ≥ 0 | mV | 14.13 | 12.55 | 19.5 | met (extracted core) |
+| powerup_stress | ≥ 0 | mV | 14.2 | 12.61 | 19.56 | met (extracted core) |
 | park_margin | ≥ 45 | deg | 70.9 | 66.56 | 63.21 | met (extracted core) |
 | loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
-| noise_operating_point | ≤ 10 | mV | 0.6372 | 0.6042 | 0.6784 | met (extracted core) |
-| model_settling | ≤ 0.2 | mV | 0.04635 | 0.00702 | 0.05483 | met (model and extracted core) |
+| noise_operating_point | ≤ 10 | mV | 0.6019 | 0.6017 | 0.6019 | met (extracted core) |
+| model_settling | ≤ 0.2 | mV | 0.04635 | 0.007203 | 0.05484 | met (model and extracted core) |
+| edge_charge | ≤ 0.1 | pC | 0.0928 | 0.09486 | 0.09799 | met (extracted core) |
+| ron_swing | ≤ 30 | ohm | 14.53 | 29.17 | 15.97 | met (model and extracted core) |
+| phase_gap | ≥ 1 | ns | 3.822 | 7.08 | 2.502 | met (extracted core) |
+| junction_forward | ≤ 0.3 | V | 0.5168 | 0.6736 | 0.3922 | missed (extracted core) |
 
 The noise figure is an estimate from .noise in hold plus the noise of the charge that S2 leaves on the plate in
-track, since ngspice has no periodic noise analysis and its devices are silent in transient. The trim rows are the
-worst of 30 fixed-seed mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its own draw, and
-the step and span are those of the held output. thd_model is a stretch row: at ss_cold the model gives −70.8 dBc and
-the transistors' 64-point record −70.0 dBc, so the miss is the circuit's, set by the rise of S1's on-resistance
-with the input level.
+track, since ngspice has no periodic noise analysis and its devices are silent in transient. It is the worst of
+trim codes 0, +15 and −15, and code −15 is the noisiest at every corner. The trim rows are the worst of 30 fixed-seed
+mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its own draw, and the step and span are
+those of the held output.
 
-The worst gate stress of the macro is now in the drawn core: Mlaten of the bootstrap, 45.6 mV inside the supply at
-tt, 32.7 mV at ss_cold and 56.6 mV at ff_hot. The trim DAC's dump switches return to its inner rail, which took them
-off the supply, and a 0.13 pF MIM from the trim unit to vdd keeps the replica mirror XR7a inside the supply at
-power-up (doc/failures/trimdac_replica_power_up.md).
+The input switch was reworked in this run. S1 sits in an isolated p-well whose body follows the bottom plate of the
+boost capacitor, the bottom plate reaches vin through a transmission gate that is never on while Mbottom holds the
+plate at vss, and the boosted nodes are drawn as short bars. THD on the extracted core went from −81.1, −70.0 and
+−83.7 dBc to −89.0, −77.3 and −89.3 dBc at tt, ss_cold and ff_hot, and the Ron swing of the model fit from 37.9 Ω at
+tt to 14.5 Ω (29.2 Ω at ss_cold). The charge drawn from the source after a clock edge fell from 2.0 pC at tt and
+3.5 pC at ss_cold (a hold start at 1.2 V, kick bench on the extracted core of commit ac25b75) to at most 0.098 pC,
+now at a track start, where the bottom plate and its parasitics are lifted to vin. thd_model now meets its stretch
+limit at every corner (−80.0 dBc at ss_cold). THD at ss_cold misses the rework's −80 dBc design target, with its
+three attempts in doc/failures/thd_ss_cold_target.md.
 
-The extracted core costs THD at the slow corner, −70.0 dBc at ss_cold against −78.7 dBc on the schematic with HD2
-dominant, and the held error of the function row rose from 0.05 to 0.25 mV at tt, still far below its limit.
-signoff/ebesh_core.toml passed DRC, LVS and its coupling row (0.0038 fF at tt, 0.033 fF at ss_cold and 0.0024 fF
-at ff_hot against 0.12 fF), and its planted layout fault read 0.71 fF.
+The worst gate stress of the macro is in the drawn core: Mrest of the bootstrap at a hold start, 30.3 mV inside the
+supply at ss_cold, and 46.2 mV and 57.5 mV at tt and ff_hot. signoff/ebesh_core.toml passed DRC, LVS and its
+coupling row (0.0045 fF at tt, 0.040 fF at ss_cold and 0.0028 fF at ff_hot against 0.12 fF), and its planted layout
+fault read 0.227 fF.
 
 doc/datasheet.md is the macro's reference manual, with the datasheet's curves in doc/datasheet/, drawn by `make
 datasheet` from the same run. doc/crossings.md gives the four crossings of the ranges, on the schematic and on the
@@ -201,32 +208,38 @@ signoff/ebesh_core.toml and signoff/ebesh.toml, and prints signoff/pending and t
 
 Each bench is a plain ngspice deck in benches/ or a command of ebesh/, model/, tb/ or flow/, run by signoff at the
 corners of its rows. A deck runs as it is with `signoff sim signoff/ebesh.toml BENCH --corner tt`. The times are the
-sums of the runs in the CI run of commit aca3541 on 8 cores, from the run folders of that run (`python3 -m
-ebesh.times`). The whole `.ci/run` took about 25 minutes, 1055 s of it in the specification check of
-signoff/ebesh.toml and 188 s in its three planted faults, while two other jobs shared the machine.
+sums of the runs in the CI run of commit 2da6514 on 8 cores, from the run folders of that run (`python3 -m
+ebesh.times`). The whole `.ci/run` took 1459 s, 1176 s of it in the specification check of signoff/ebesh.toml and
+260 s in its three planted faults, while one other job shared the machine. core_coupling keeps its time from the
+CI run of commit aca3541.
 
 | bench | form | measures | runs | time, s |
 |---|---|---|---|---|
-| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 61 |
+| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 57 |
 | settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 148 |
-| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 329 |
+| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 336 |
 | feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 13 |
-| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 4561 |
-| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate | 3 | 13 |
-| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 121 |
-| model_settle | command | model parameters fitted from the sampling network, the op-amp in the hold configuration and the offset of every code, then the model's and the transistors' settling error on the step row | 3 | 373 |
-| model_thd | command | the same fits, then the model on a 1024-point record of 497 cycles at 2 MS/s | 3 | 279 |
+| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 5184 |
+| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate, worst of trim codes 0, +15 and −15 | 3 | 25 |
+| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 103 |
+| model_settle | command | model parameters fitted from the sampling network, the op-amp in the hold configuration and the offset of every code, then the model's and the transistors' settling error on the step row | 3 | 357 |
+| model_thd | command | the same fits, then the model on a 1024-point record of 497 cycles at 2 MS/s | 3 | 274 |
 | logic | command | Icarus bench of ebesh_ctrl around the model, and the reset test | 1 | 2 |
-| flow | command | stock OpenROAD flow of ebesh_ctrl on sky130hd, OpenSTA at the slow and fast Liberty corners with a 5 % derate, routing and antenna violations | 1 | 78 |
+| flow | command | stock OpenROAD flow of ebesh_ctrl on sky130hd, OpenSTA at the slow and fast Liberty corners with a 5 % derate, routing and antenna violations | 1 | 77 |
 | core_coupling | deck | the core alone in hold, coupling from vin to x (signoff/ebesh_core.toml) | 3 | 1 |
-| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 9 |
-| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 151 |
-| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 304 |
-| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 782 |
+| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 7 |
+| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 131 |
+| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 259 |
+| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 942 |
+| kick | deck | three copies at DC inputs of 0.4, 0.8 and 1.2 V, charge drawn through each 1 kΩ over the 30 ns after a track start and a hold start, 20 ps steps around them | 3 | 190 |
+| well | deck | power-up ramp with the input rising to 1.2 V, then 0.8 V steps and the tone, largest forward voltage of each junction of S1's isolated p-well | 3 | 280 |
+| phases | deck | five periods of the whole macro, each interval of the phase timing table in the fifth | 3 | 50 |
 
 The loop and noise benches take the hold state's operating point through a noiseless 10 MΩ from vout to inn in
 series with the held level less vcm, since x and inn have no DC path of their own. Each prints the held output's
-distance from its intended level (op_error_mv), and prints no margin or noise when it is above 10 mV. The stress
+distance from its intended level (op_error_mv), and prints no margin or noise when it is above 10 mV. In the noise
+bench the intended level is the parked output of the track copy at the same trim code, because codes ±15 move both
+by up to 10 mV, and a parked output more than 50 mV from vcm prints no noise either. The stress
 bench starts in track, where every node has a DC path. Its operating point in hold would leave x floating, which
 ngspice settles through gmin with the op-amp at a rail, a state that only power-up reaches and that this bench does
 not judge. The power-up bench judges that stress instead over the physical power-up, against the supply at each
@@ -304,13 +317,14 @@ signoff/pending lists what is not met, with its reason, and CI prints it.
 
 - junction_forward: as the supply ramps, the phase generator comes up in track before the boost capacitor has ever
   been charged, so the input gate joins S1's well to vin while S1 is off, and the well's junction to node a is
-  forward-biased by up to 0.66 V at ss_cold until the first hold start (doc/failures/s1_well_power_up.md). Every
-  later edge keeps the well within 0.033 V of zero bias.
+  forward-biased until the first hold start, by 0.67 V at ss_cold, 0.52 V at tt and 0.39 V at ff_hot (well bench,
+  CI run of commit 2da6514, doc/failures/s1_well_power_up.md). Every later edge keeps the well within 0.033 V of
+  zero bias.
 - The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
   kit's model, which the kick bench therefore leaves out. It adds about 0.01 pC to the charge of a track start at
   1.2 V, which would bring the worst corner near the 0.1 pC of the edge_charge row.
-- THD at ss_cold stays near −77.5 dBc on the extracted core against the −80 dBc design target of the input switch
-  rework, after three recorded attempts (doc/failures/thd_ss_cold_target.md). S1 no longer sets it.
+- THD at ss_cold is −77.3 dBc on the extracted core (CI run of commit 2da6514) against the −80 dBc design target of
+  the input switch rework, after three recorded attempts (doc/failures/thd_ss_cold_target.md). S1 no longer sets it.
 
 doc/crossings.md records two misses at the crossings that no corner row expresses: the kick bench draws 0.107 pC at
 fast_slow_passives, and the gate stress margin at slow_fast_passives is 28.4 mV against the 30 mV design target.
