@@ -318,8 +318,9 @@ signoff/pending lists what is not met, with its reason, and CI prints it.
 - junction_forward: as the supply ramps, the phase generator comes up in track before the boost capacitor has ever
   been charged, so the input gate joins S1's well to vin while S1 is off, and the well's junction to node a is
   forward-biased until the first hold start, by 0.67 V at ss_cold, 0.52 V at tt and 0.39 V at ff_hot (well bench,
-  CI run of commit 2da6514, doc/failures/s1_well_power_up.md). Every later edge keeps the well within 0.033 V of
-  zero bias.
+  CI run of commit 2da6514, doc/failures/s1_well_power_up.md). The source junction reached at most 0.023 V and the
+  deep n-well junction 0.003 V in the same runs. Runs made while designing, on a slightly earlier bootstrap, put
+  every later edge within 0.033 V of zero bias on the drain junction too.
 - The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
   kit's model, which the kick bench therefore leaves out. It adds about 0.01 pC to the charge of a track start at
   1.2 V, which would bring the worst corner near the 0.1 pC of the edge_charge row.

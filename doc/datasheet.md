@@ -74,13 +74,13 @@ and layout unchanged since the CI run of commit aca3541 (extracted core).
 | interval | tt, ns | ss_cold, ns | ff_hot, ns |
 |---|---|---|---|
 | clk falls to p1e falls (sampling instant) | 1.40 | 2.66 | 0.96 |
-| p1e falls to p1 falls | 1.74 | 3.40 | 1.09 |
-| p1 falls to p2 rises (gap) | 4.20 | 8.06 | 2.66 |
+| p1e falls to p1 falls | 1.77 | 3.45 | 1.12 |
+| p1 falls to p2 rises (gap) | 4.21 | 8.09 | 2.67 |
 | clk rises to p2 falls | 1.65 | 3.08 | 1.12 |
 | p2 falls to p1e rises (gap) | 3.82 | 7.08 | 2.50 |
-| p1e rises to p1 rises | 0.37 | 0.68 | 0.27 |
-| p1 high (track) | 247.29 | 245.21 | 248.16 |
-| p2 high (hold) | 244.32 | 238.97 | 246.41 |
+| p1e rises to p1 rises | 0.42 | 0.76 | 0.31 |
+| p1 high (track) | 247.28 | 245.18 | 248.15 |
+| p2 high (hold) | 244.27 | 238.89 | 246.38 |
 
 The gaps come from res_high_po and MIM delays, and p1 falls after p1e through a delay of the same kind. The phase
 logic runs between inner rails a little inside the supply, made by res_high_po dividers. The drivers of p1, p1b, p1e
