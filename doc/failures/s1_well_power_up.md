@@ -12,6 +12,12 @@ gate and joins the well to vin, which is near 1 V, while the boost capacitor has
 sits near 0.5 V and S1 is off. Node a stays on Cs near 0.3 to 0.5 V, and the junction from the well to a conducts
 until the first hold start clears the bottom plate.
 
-This is not mended. The input gate must stay open until the boost capacitor has been charged once, for example by
-holding en low until the first hold phase has run, which needs a state element that the phase logic does not have.
-The row junction_forward stands in signoff/pending until then.
+This is not mended, and the mechanism above is only part of it. One attempt was run: en was made a three-input NOR
+whose third input, the inverse of the node stack (the boosted gate as Mguard passes it, below vddl), keeps the
+input gate open until the gate has been boosted. The well bench still read 0.669 V at ss_cold and 0.517 V at tt,
+with the peak at the end of the ramp (well bench, extracted core, runs f1_well_sc and f1_well_tt). So the well is
+lifted by another path as well. The most likely one is the boost capacitor: while clear is low, Mbottom leaves the
+bottom plate floating, and the top plate, charged towards vddl through Mcharge as the supply rises, carries it up.
+The same attempt cost 0.009 pC of edge charge at tt (the extra track on stack) and put the gate stress at ss_cold
+at −39 mV, so it was not kept. The next step is to hold Mbottom on, and the input gate open, from power-up until
+the first hold phase has charged the boost capacitor. The row junction_forward stands in signoff/pending until then.
