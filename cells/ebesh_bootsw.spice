@@ -38,8 +38,8 @@ XMoff stack clear off_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 
 XMrest off_stack p1b vssh vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 
 * clock logic
-* At track start the gate takes its charge while Mbottom holds the bottom plate, and the input gate opens
-* only after clear has fallen. At hold start the input gate closes first, and clear then turns on Mbottom
+* At track start the gate takes its charge while Mbottom holds the bottom plate, and the input gate closes
+* only after clear has fallen. At hold start the input gate opens first, and clear then turns on Mbottom
 * and the gate's discharge path together. Mbottom is far stronger than the stack of Mguard, Moff and Mrest,
 * so the bottom plate reaches vss before the gate falls. Either order the other way round lifts the top
 * plate more than vdd above the gate of Mcharge or joins vin to vss.
@@ -81,7 +81,7 @@ XCtrack track vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1
 XCclear clear vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1 $ holds clear within the supply against the kicks of late, track and discharge beside it
 XCstack stack vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
-XCenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ keeps the input gate's pfet within the supply as the gate closes
+XCenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ keeps the input gate's pfet within the supply as it closes
 XCsteer steer vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1
 
 .ends ebesh_bootsw
