@@ -323,7 +323,7 @@ signoff/pending lists what is not met, with its reason, and CI prints it.
   every later edge within 0.033 V of zero bias on the drain junction too.
 - The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
   kit's model, which the kick bench therefore leaves out. It adds about 0.01 pC to the charge of a track start at
-  1.2 V, which would bring the worst corner near the 0.1 pC of the edge_charge row.
+  1.2 V, which would take ff_hot from 0.098 pC to about 0.108 pC, over the 0.1 pC of the edge_charge row.
 - THD at ss_cold is −77.3 dBc on the extracted core (CI run of commit 2da6514) against the −80 dBc design target of
   the input switch rework, after three recorded attempts (doc/failures/thd_ss_cold_target.md). S1 no longer sets it.
 

@@ -5,10 +5,11 @@ EBESH is a bootstrapped flip-around track-and-hold hard macro for SKY130. It sam
 1.6 to 1.95 V supply over −40 to 105 °C. The op-amp is not auto-zeroed, and its offset is cancelled by a signed 5-bit
 current trim in its first stage, which is set once in production by the trim procedure given below.
 
-The input switch S1 is a constant-overdrive bootstrapped NMOS. Sampling is bottom-plate, so the sampling instant is
-set by S2, which switches at vcm, and the charge and turn-off time of S1 never reach the held value. In hold the
-sampling capacitor Cs is flipped across a two-stage Miller op-amp, which gives a gain of one without a capacitor
-ratio and a feedback factor near one.
+The input switch S1 is a constant-overdrive bootstrapped NMOS in an isolated p-well, whose body follows vin in track,
+so neither the input level nor the body effect moves its on-resistance much. Sampling is bottom-plate, so the sampling
+instant is set by S2, which switches at vcm, and the charge and turn-off time of S1 never reach the held value. In
+hold the sampling capacitor Cs is flipped across a two-stage Miller op-amp, which gives a gain of one without a
+capacitor ratio and a feedback factor near one.
 
 ## Block diagram
 
@@ -32,7 +33,7 @@ ratio and a feedback factor near one.
 | block | contents |
 |---|---|
 | ebesh_clkgen | non-overlapping phases p1, p1e (early) and p2 with their complements, generated from clk |
-| ebesh_bootsw | S1 with its boost capacitor and control logic |
+| ebesh_bootsw | S1 in its isolated p-well, the boost capacitor, the input transmission gate and the control logic |
 | ebesh_switches | S2, S3, S4 and S5 |
 | ebesh_capsamp | Cs of eight cap_mim_m3_1 units in a ring of dummies, x on the top plate |
 | ebesh_opamp | two-stage Miller op-amp with an lvt input pair in weak inversion and a res_high_po nulling resistor |
@@ -45,7 +46,7 @@ ebesh_bootsw, ebesh_switches and ebesh_capsamp are drawn as one cell, ebesh_core
 
 | switch | between | closed | device |
 |---|---|---|---|
-| S1 | vin and a | track (p1) | bootstrapped nfet_01v8 |
+| S1 | vin and a | track (p1) | bootstrapped nfet_01v8 in an isolated p-well |
 | S2 | x and vcm | track, opens first (p1e) | nfet_01v8_lvt |
 | S3 | vout and inn | track (p1) | nfet_01v8_lvt |
 | S4 | a and vout | hold (p2, p2b) | transmission gate of lvt devices |
@@ -61,6 +62,33 @@ and p1e closes S2 before p1 turns S1 on, so x never follows a at track start.
 vout carries the held sample only in hold and is valid at the end of it. The testbenches read it 3 to 5 ns before
 clk rises. In track, vout rests near vcm.
 
+### Input switch
+
+S1 is an nfet_01v8 of 10 µm by 0.15 µm, alone in an isolated p-well on deep n-well. The deep n-well and its n-well
+ring are tied to vdd, and the well's tap is the bottom plate of the boost capacitor, a 10.5 × 10.5 µm MIM. The
+bottom plate is at vin in track and at vss in hold, so the body of S1 follows its source in track and its threshold
+does not move with the input level.
+
+In hold, Mbottom holds the bottom plate at vss while Mcharge charges the top plate to vddl, and the gate of S1 is held
+at vssh through Mguard, Moff and Mrest. At track start the gate takes its charge from the top plate through Mtop while
+Mbottom still holds the bottom plate. The delay of late (Clate) keeps Mbottom on until the gate has its charge even at
+ss_cold. clear then falls, and only after it en rises and enb falls, so the input transmission gate (Minputn and
+Minputp) joins the bottom plate to vin, and the boost capacitor lifts the gate to nearly vddl above vin.
+
+At hold start en falls first and opens the input gate. clear, the AND-OR-invert of p1, late and en, then rises and
+turns on Mbottom and the gate's discharge path together. Mbottom (6 µm) is far stronger than the stack of Mguard,
+Moff and Mrest, so the bottom plate reaches vss before the gate falls. en and clear are a break-before-make pair of
+NOR gates, and the input gate is driven from the logic rather than from the boosted gate, so vin never sees a path
+to vss.
+
+The control logic runs between the inner rails vddl and vssh, made by res_high_po dividers about 65 mV inside the
+supply at 1.8 V. The drivers of the input gate run there too, because rail-to-rail drivers were kicked past the
+supply by their own input edges. The input gate's devices are lvt, so it conducts over the whole input range with
+the 65 mV lost at each rail. In the drawn core the boosted gate and the top plate run on short met2 bars under the
+boost capacitor's bottom plate and reach only S1, Mfollow, Mguard, Mtop and Mcharge. Capacitance from either to a
+net that stays put in track takes part of the boost charge and makes the overdrive fall as vin rises, so it is kept
+small. The charge that the macro draws from its source at each clock edge is given in Input charge.
+
 ### Phase timing
 
 The table gives the phase edges of the macro as built, measured at half the supply by the phases bench in one
@@ -68,8 +96,8 @@ transient of the whole macro at each corner, with clk from a source with 1 ns ed
 those of the fifth period, after four periods in which the inner rails of the phase generator settle, and the step
 is held to 20 ps or less from 1 ns before each clock edge to 20 ns after it. The least of the two gaps is the row
 phase_gap, which must be at least 1 ns. `make datasheet` writes the table from the bench's figures in the run
-folder of `make signoff`. The present figures come from the bench run alone at each corner (`signoff sim`) on cells
-and layout unchanged since the CI run of commit aca3541 (extracted core).
+folder of `make signoff`. The present figures come from the phases bench in the CI run of commit 2da6514 on
+2026-12-23 (`.ci/run` in a fresh clone, extracted core).
 
 | interval | tt, ns | ss_cold, ns | ff_hot, ns |
 |---|---|---|---|
@@ -122,36 +150,37 @@ The macro is verified at three corners, and the trim bench draws 30 fixed-seed m
 
 ## Electrical characteristics
 
-The table gives the worst figure of each row at each corner in the CI run of commit aca3541 on 2026-12-23 (`.ci/run` in a fresh clone), written by `make results` from that
-run's folder. A reported row gives the range over its runs, and the trim rows are the worst of 30 fixed-seed
-mismatch samples at each corner. "Extracted core" means the Magic extraction of ebesh_core with coupling
-capacitance, simulated together with the schematics of the phase generator, op-amp, trim DAC and bias, which carry
-junction areas and estimated wire loads. The model rows use parameters fitted in the same run at the same corner,
-and model_agreement compares the model with the extracted core. The last six rows are the project's own. The
-circuit of that commit is the one described here. The rows of signoff's check all held, and the run failed only on
-entries of the open-items list that nothing failed under any more, which were then removed. The CI run of commit
-474b71e gave exactly the same figures and ended SIGNOFF PASS.
+The table gives the worst figure of each row at each corner in the CI run of commit 2da6514 on 2026-12-23 (`.ci/run`
+in a fresh clone), written by `make results` from that run's folder. A reported row gives the range over its runs, and
+the trim rows are the worst of 30 fixed-seed mismatch samples at each corner. "Extracted core" means the Magic
+extraction of ebesh_core with coupling capacitance, simulated together with the schematics of the phase generator,
+op-amp, trim DAC and bias, which carry junction areas and estimated wire loads. Every analog bench of the run
+simulates it. The model rows use parameters fitted in the same run at the same corner, and model_agreement compares
+the model with the extracted core. The last ten rows are the project's own. Every row held its limit except
+junction_forward, which misses during the supply ramp (see Input charge and What is not covered) and stands on the
+list of open items, so the run ended SIGNOFF OPEN. The three planted faults were caught, and the core's own
+configuration (DRC, LVS and the coupling row) ended SIGNOFF PASS.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 2 | mV | 0.2443 |  |  | met (extracted core) |
-| function | ≤ 2 | mV | 0.2443 | 0.2618 | 0.3133 | met (extracted core) |
-| settling | ≤ 0.2 | mV | 0.0497 | 0.006661 | 0.03281 | met (extracted core) |
-| gain_error | reported | % | -0.07738 | -0.06893 | -0.097 | reported (extracted core) |
-| thd | ≤ -66 | dBc | -81.06 | -70.04 | -83.71 | met (extracted core) |
-| feedthrough | ≤ -72 | dB |  |  | -111.3 | met (extracted core) |
-| offset | ≤ 3 | mV | 0.3105 | 0.5245 | 0.9332 | met (extracted core) |
-| offset_untrimmed | reported | mV | 0.9385 to 6.533 | 0.9756 to 6.736 | 0.4366 to 6.03 | reported (extracted core) |
-| trim_step | ≤ 0.8 | mV | 0.6902 |  |  | met (extracted core) |
-| trim_step_corners | ≤ 0.8 | mV | 0.6902 | 0.6806 | 0.7145 | stretch, met (extracted core) |
-| trim_span | reported | mV | 8.083 to 9.884 | 7.752 to 9.733 | 8.479 to 10.21 | reported (extracted core) |
-| noise | ≤ 120 | uV | 92.96 | 87.49 | 99.87 | met (extracted core) |
-| phase_margin | ≥ 60 | deg | 74.33 | 79.61 | 67.92 | met (extracted core) |
-| supply_current | ≤ 400 | uA | 293.8 |  |  | met (extracted core) |
+| function_tt | ≤ 2 | mV | 0.2372 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2372 | 0.2533 | 0.2968 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.04943 | 0.004581 | 0.02692 | met (extracted core) |
+| gain_error | reported | % | -0.073 | -0.06785 | -0.08827 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -88.98 | -77.27 | -89.29 | met (extracted core) |
+| feedthrough | ≤ -72 | dB |  |  | -109.6 | met (extracted core) |
+| offset | ≤ 3 | mV | 0.3221 | 0.625 | 0.8566 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.6796 to 5.001 | 0.6866 to 5.171 | 0.3859 to 4.531 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.7316 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.7316 | 0.7219 | 0.7561 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.111 to 10.39 | 7.716 to 10.16 | 8.551 to 10.73 | reported (extracted core) |
+| noise | ≤ 120 | uV | 98.49 | 93.36 | 105.6 | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.31 | 79.58 | 67.91 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 294.8 |  |  | met (extracted core) |
 | startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
-| gate_stress | ≥ 0 | mV | 45.64 | 32.67 | 56.62 | met (extracted core) |
-| model_agreement | ≤ 0.05 | mV | 0.003349 | 0.0003594 | 0.02202 | met (model and extracted core) |
-| thd_model | ≤ -72 | dBc | -80.54 | -70.77 | -81.98 | stretch, missed (model) |
+| gate_stress | ≥ 0 | mV | 46.24 | 30.25 | 57.47 | met (extracted core) |
+| model_agreement | ≤ 0.05 | mV | 0.003077 | 0.002622 | 0.02791 | met (model and extracted core) |
+| thd_model | ≤ -72 | dBc | -85.79 | -79.96 | -86.05 | stretch, met (model) |
 | logic_failures | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | logic_unknowns | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | flow_setup_slow | ≥ 0 | ns | 4.159 |  |  | met (OpenROAD flow) |
@@ -160,16 +189,22 @@ entries of the open-items list that nothing failed under any more, which were th
 | flow_hold_fast | ≥ 0 | ns | 0.217 |  |  | met (OpenROAD flow) |
 | flow_violations | ≤ 0 |  | 0 |  |  | met (OpenROAD flow) |
 | startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
-| powerup_stress | ≥ 0 | mV | 14.13 | 12.55 | 19.5 | met (extracted core) |
+| powerup_stress | ≥ 0 | mV | 14.2 | 12.61 | 19.56 | met (extracted core) |
 | park_margin | ≥ 45 | deg | 70.9 | 66.56 | 63.21 | met (extracted core) |
 | loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
-| noise_operating_point | ≤ 10 | mV | 0.6372 | 0.6042 | 0.6784 | met (extracted core) |
-| model_settling | ≤ 0.2 | mV | 0.04635 | 0.00702 | 0.05483 | met (model and extracted core) |
+| noise_operating_point | ≤ 10 | mV | 0.6019 | 0.6017 | 0.6019 | met (extracted core) |
+| model_settling | ≤ 0.2 | mV | 0.04635 | 0.007203 | 0.05484 | met (model and extracted core) |
+| edge_charge | ≤ 0.1 | pC | 0.0928 | 0.09486 | 0.09799 | met (extracted core) |
+| ron_swing | ≤ 30 | ohm | 14.53 | 29.17 | 15.97 | met (model and extracted core) |
+| phase_gap | ≥ 1 | ns | 3.822 | 7.08 | 2.502 | met (extracted core) |
+| junction_forward | ≤ 0.3 | V | 0.5168 | 0.6736 | 0.3922 | missed (extracted core) |
 
-The noise row is an estimate from .noise and kT/C (see Noise). thd_model is a stretch row and gates nothing. It
-misses −72 dBc at ss_cold, where the model gives −70.8 dBc and the transistors' own 64-point record −70.0 dBc, so
-the miss is the circuit's and not the model's. The second harmonic dominates there, from the rise of S1's
-on-resistance with the input level (see Sampling switch on-resistance).
+The noise row is an estimate from .noise and kT/C, taken at the worst of trim codes 0, +15 and −15 (see Noise). THD is
+−89.0 dBc at tt and −89.3 dBc at ff_hot. At ss_cold it is −77.3 dBc with HD2 dominant (−77.4 dBc), 11 dB inside the
+limit but short of the −80 dBc that the input switch was designed for. The model, whose track time constant and
+pedestal are fitted from the extracted sampling network at five levels, gives −80.0 dBc there, so the fitted
+on-resistance and pedestal do not account for the difference. Its source has not been found (design failure note THD
+at ss_cold short of the design target).
 
 ![held spectrum at the worst corner](datasheet/held_spectrum_worst.png)
 
@@ -180,6 +215,44 @@ extracted core, same run as the table).
 
 The phase margin of the hold loop with the 4 pF load at each held level from 0.4 to 1.2 V (loop bench, extracted
 core, same run as the table).
+
+### Input charge
+
+The kick bench runs three copies of the macro from one 2 MHz clock, with vin of each held at 0.4, 0.8 or 1.2 V through
+its own 1 kΩ source, and integrates the magnitude of the current in each source resistor over the 30 ns after the
+track start and the hold start of the fourth period. The row edge_charge takes the worst level and edge, which must be
+at most 0.1 pC. The figures are from the kick bench in the CI run of commit 2da6514 (extracted core).
+
+| corner | edge | 0.4 V, pC | 0.8 V, pC | 1.2 V, pC |
+|---|---|---|---|---|
+| tt | track start | 0.0346 | 0.0654 | 0.0928 |
+| tt | hold start | 0.0360 | 0.0376 | 0.0434 |
+| ss_cold | track start | 0.0354 | 0.0608 | 0.0949 |
+| ss_cold | hold start | 0.0329 | 0.0339 | 0.0426 |
+| ff_hot | track start | 0.0316 | 0.0675 | 0.0980 |
+| ff_hot | hold start | 0.0385 | 0.0418 | 0.0450 |
+
+At a track start the source lifts the bottom plate, the isolated well and their parasitics from vss to vin, so the
+charge grows with the input level. At a hold start it is mostly the channel charge of S1 and of the input gate. The
+junction between the isolated p-well and its deep n-well is not in the extraction, and the charge it would add is
+given in What is not covered.
+
+The well bench checks the junctions of the isolated p-well. It ramps the supply, vcm and the bias over 100 ns as the
+power-up stress bench does, with vin rising with the supply to 1.2 V and the clock starting at the end of the ramp,
+then applies 0.8 V steps mid-hold and a full-scale tone from vcm. The table gives the largest forward voltage, p side
+less n side, of each junction over the whole run (well bench, CI run of commit 2da6514, extracted core). The row
+junction_forward takes the largest of the four, which must be at most 0.3 V.
+
+| junction | tt, V | ss_cold, V | ff_hot, V | when |
+|---|---|---|---|---|
+| well to a (drain of S1) | 0.517 | 0.674 | 0.392 | in the 100 ns supply ramp (at 76, 100 and 56 ns) |
+| well to vin (source of S1) | 0.018 | 0.023 | 0.016 | at a hold start |
+| well to deep n-well (vdd) | 0.002 | 0.002 | 0.003 | at 1 ns, before the supply rises |
+| substrate (vss) to deep n-well | 0 | 0 | 0 | |
+
+The drain junction is forward-biased in the ramp, while S1 is off and a rests on Cs far below vin, and it conducts
+until the first hold start clears the bottom plate (see What is not covered). The two junctions of the deep n-well are
+read from node voltages, since the extraction holds no device for them.
 
 ## Offset trim
 
@@ -305,15 +378,15 @@ corner's models and netlist, and writes them to params.txt in the run folder. No
 | static gain, slew rate, knee, hold time constant and tail, for rising and falling steps | the op-amp, trim DAC and bias in the hold configuration, with eight Cs units flipped across the op-amp and the 4 pF load, and a step of ±0.4 V inserted behind Cs |
 | offset of each of the 31 codes | the whole macro with its input at vcm: held offsets at codes 0, −8 and +8 and the parked sweep of all codes, scaled to the held output as the trim bench does |
 
-In the CI run of commit aca3541 the fits gave these parameters (model_settle bench, extracted core and
-schematics).
+In the CI run of commit 2da6514 on 2026-12-23 the fits gave these parameters (params.txt of the model_settle bench at
+each corner, fitted from the extracted core and the schematics of the other blocks).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ron1 + Ron2 at 0.4 / 1.2 V, Ω | 307 / 345 | 997 / 1103 | 311 / 350 |
-| pedestal at 0.4 / 1.2 V, mV | 2.71 / 2.30 | 2.72 / 2.38 | 2.34 / 1.81 |
+| Ron1 + Ron2 at 0.4 / 0.8 / 1.2 V, Ω | 287 / 296 / 301 | 960 / 989 / 971 | 280 / 289 / 296 |
+| pedestal at 0.4 / 1.2 V, mV | 2.69 / 2.31 | 2.71 / 2.38 | 2.33 / 1.86 |
 | Cs, pF | 1.600 | 1.808 | 1.406 |
-| clock fall to hold start, ns | 7.2 | 13.9 | 4.6 |
+| clock fall to hold start, ns | 7.3 | 14.0 | 4.7 |
 | static gain | 1.00012 | 1.00006 | 1.00013 |
 | slew rate rising / falling, V/µs | 3.74 / 3.77 | 3.13 / 3.78 | 4.33 / 4.05 |
 | hold time constant rising / falling, ns | 12.7 / 17.2 | 20.0 / 12.5 | 4.0 / 14.8 |
@@ -322,8 +395,9 @@ schematics).
 
 The pedestal includes the injection of S2, S3 and S5 and is taken out again at vcm, where the offset of each code
 already holds it. The static gain is that of the op-amp's loop with Cs, and the gain error of the settle row
-(−0.07 to −0.10 %) comes mostly from the slope of the pedestal. In the same run the model's settling error was
-0.046, 0.007 and 0.055 mV at tt, ss_cold and ff_hot, against 0.050, 0.007 and 0.033 mV for the transistors.
+(−0.068 to −0.088 %) comes mostly from the slope of the pedestal. In the same run the model's settling error was
+0.046, 0.007 and 0.055 mV at tt, ss_cold and ff_hot, against 0.049, 0.005 and 0.027 mV for the transistors, and the
+model's THD on its 1024-point record was −85.8, −80.0 and −86.0 dBc (model_thd bench).
 
 The model_settle bench fits the parameters, runs the model on the step of the settling row (a copy at 2 MS/s and a
 copy at 0.5 MS/s), runs the transistor deck of that row itself, and prints the difference of the two settling
@@ -350,20 +424,21 @@ the corner's capacitor setting, and the 1 kΩ source.
 The track times are the least values of the phase plan. The measured p1 widths in the phase timing table are longer,
 so the budget is conservative.
 
-The table below gives Ron1 + Ron2 over the input levels of the model at each corner, fitted for the model from the
-track time constants of the sampling network (model_settle bench, same run as the electrical characteristics), next
-to the budget above.
+The table below gives Ron1 + Ron2 at the five input levels of the model at each corner, fitted from the track time
+constants of the sampling network (params.txt of the model_settle bench in the CI run of commit 2da6514, extracted
+core). S2 switches at vcm, so the swing over the levels is that of S1. The row ron_swing bounds it at 30 Ω.
 
-| corner | least Ron1 + Ron2, Ω | greatest Ron1 + Ron2, Ω | swing, Ω | Ron1 + Ron2 at most, kΩ | Ron swing for −66 dBc, Ω |
-|---|---|---|---|---|---|
-| tt | 307 | 345 | 38 | 17.13 | 219.6 |
-| ss_cold | 997 | 1103 | 106 | 14.59 | 196.9 |
-| ff_hot | 311 | 350 | 38 | 19.37 | 246.7 |
+| corner | 0.4 V, Ω | 0.6 V, Ω | 0.8 V, Ω | 1.0 V, Ω | 1.2 V, Ω | swing (ron_swing), Ω | Ron1 + Ron2 at most, kΩ | Ron swing for −75 dBc, Ω |
+|---|---|---|---|---|---|---|---|---|
+| tt | 287 | 289 | 296 | 301 | 301 | 14.5 | 17.13 | 77.9 |
+| ss_cold | 960 | 962 | 989 | 970 | 971 | 29.2 | 14.59 | 69.9 |
+| ff_hot | 280 | 285 | 289 | 292 | 296 | 16.0 | 19.37 | 87.5 |
 
 The fitted resistance is the track time constant over Cs less the 1 kΩ source, so it also holds the effect of the
-input plate's own parasitic capacitance. It is about a fourteenth of the settling budget at every corner. The swing
-meets the −66 dBc budget with room, and at ss_cold it exceeds the −75 dBc target of 69.9 Ω, which matches the THD of
-−70 dBc there.
+input plate's own parasitic capacitance. It takes a fifteenth of the settling budget at ss_cold and less than a
+fiftieth at tt and ff_hot. The swing is less than half the −75 dBc budget at every corner. At ss_cold the resistance
+peaks near vcm, where the input gate is weakest and the bottom plate lags vin, and by the relation above its 29 Ω
+swing would give about −82 dBc, so the on-resistance of S1 no longer sets the THD of −77.3 dBc there.
 
 ![on-resistance against input level](datasheet/ron_levels.png)
 
@@ -374,33 +449,53 @@ each corner's budget dashed (same run as the electrical characteristics).
 
 The output noise is an estimate. ngspice has no periodic noise analysis, and its devices are silent in transient, so
 the noise of the sampled and held output cannot be simulated directly. The noise bench adds two parts in root sum
-square, both taken at 105 °C. The sampled part, the kT/C noise of the plate, is the noise of the charge that S2
-leaves on x in track, from a .noise analysis of the track state referred to the output through the Cs of the hold
-state. The hold part is the output noise of a .noise analysis of the hold state. In the CI run of commit aca3541 on 2026-12-23 (`.ci/run` in a fresh clone) (extracted core) the two
-parts were as follows.
+square, both taken at 105 °C. The sampled part, the kT/C noise of the plate, is the noise of the charge that S2 leaves
+on x in track, from a .noise analysis of the track state referred to the output through the Cs of the hold state. The
+hold part is the output noise of a .noise analysis of the hold state. Because the trim current adds noise in the first
+stage, the bench takes both parts at trim codes 0, +15 and −15, each at its own operating point, and the noise row is
+the worst total of the three. In the CI run of commit 2da6514 on 2026-12-23 (noise bench, extracted core) the parts
+were as follows. The sampled part differs between the codes by less than 0.01 µV.
 
-| corner at 105 °C | Cs in hold, pF | sampled part, µV rms | hold part, µV rms |
-|---|---|---|---|
-| tt | 1.602 | 53.6 | 75.9 |
-| ss_cold | 1.811 | 47.8 | 73.3 |
-| ff_hot | 1.408 | 57.4 | 81.7 |
+| corner at 105 °C | Cs in hold, pF | sampled part, µV rms | hold part at 0 / +15 / −15, µV rms | total at 0 / +15 / −15, µV rms |
+|---|---|---|---|---|
+| tt | 1.602 | 53.9 | 75.9 / 80.6 / 82.4 | 93.1 / 96.9 / 98.5 |
+| ss_cold | 1.811 | 49.5 | 73.3 / 78.1 / 79.1 | 88.5 / 92.5 / 93.4 |
+| ff_hot | 1.408 | 57.5 | 81.7 / 86.1 / 88.5 | 99.9 / 103.5 / 105.6 |
+
+Code −15 gives the most noise at every corner, 4.9 to 5.7 µV more than code 0 in total, and the worst, 105.6 µV at
+ff_hot, leaves 14 µV to the 120 µV limit.
 
 ## Crossings
 
 The three corners pair slow devices with the cold end and high passives, and fast devices with the hot end and low
-passives, so four further combinations that the ranges allow were run outside CI with `make crossings`, on the
-schematic and on the extracted core, without the trim and power-up benches. On the extracted core (commit f8e924f)
-every row held its limit except the gate stress with slow devices and fast passives, which was mended, and the least
-margins were found there, THD at −66.7 dBc against −66 dBc and the park loop at 54.0° against 45°. The figures of
-every crossing are given in [Crossings of the ranges](crossings.md).
+passives, so four further combinations that the ranges allow were run outside CI with `make crossings`. Before the
+input switch was reworked, the function, settle, thd, feedthrough, loop, noise, supply, startup and stress benches
+were run at all four on the schematic and on the extracted core (commit f8e924f). On the reworked circuit of commit
+2da6514, the function, thd, stress and kick benches were run again at all four on the extracted core. Their rows held
+at every crossing except edge_charge at fast_slow_passives, and THD was −80.2 dBc or better, with the least margin at
+slow_fast_passives (−66.7 dBc before the rework). At fast_slow_passives the kick bench draws 0.107 pC at a track start
+with a 1.2 V input, because that crossing pairs the highest supply with high capacitors. The gate stress margin at
+slow_fast_passives is 28.4 mV, at Mrest at a hold start, which holds the row but falls 1.6 mV short of the 30 mV
+design target. No corner of the configuration expresses either case as a row. The figures of every crossing, and the
+rework's in its own section, are given in [Crossings of the ranges](crossings.md).
 
 ## What is not covered
 
-- At each hold start Minput and Mbottom of the bootstrap are both on for about 1.5 ns and pull vin toward vss through
-  the 1 kΩ source (1.2 V fell to 0.445 V at tt on the extracted core). The held value is not affected, because S2
-  has already opened, but the source that drives vin sees a pulse of up to about 0.8 mA at every sample. Three
-  attempts at reversing the bootstrap's clear and discharge each missed the gate stress or the THD row on the
-  extracted core, and the fault stays on the list of open items.
+- The isolated p-well of S1 is forward-biased during power-up, by up to 0.674 V at ss_cold on its junction to a (see
+  Input charge), so the row junction_forward misses its 0.3 V and stands on the list of open items. The phase
+  generator comes out of the supply ramp in track before the boost capacitor has ever been charged, and the input
+  gate joins the well to vin while S1 is off. That is only part of the cause, because keeping the input gate open
+  until the gate had been boosted still left 0.669 V at ss_cold (well bench, extracted core, a run made while
+  designing). In that attempt the bottom plate floated while clear
+  was low, and the top plate, charged toward vddl through Mcharge as the supply rose, most likely carried it up. The
+  next step is to hold Mbottom on, and the input gate open, from power-up until the first hold phase has charged the
+  boost capacitor. Runs made while designing, on a slightly earlier bootstrap, kept the well within 0.033 V of zero
+  bias at every later edge (design failure note S1's well forward-biased during the supply ramp).
+- The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
+  kit's model, so the kick bench leaves out its charge, about 0.01 pC at a track start at 1.2 V. With it the worst
+  corner, ff_hot at 0.098 pC, would reach or just pass the 0.1 pC of the edge_charge row.
+- At the crossings, the kick bench draws 0.107 pC at fast_slow_passives against the 0.1 pC of edge_charge, and the
+  gate stress margin at slow_fast_passives is 28.4 mV against the 30 mV design target (see Crossings).
 - Only the core of S1, the switches and Cs is drawn. The phase generator, op-amp, trim DAC and bias are simulated as
   schematics with junction areas and estimated wire loads, and ebesh_ctrl is routed by the flow but not placed
   beside the macro.
@@ -409,4 +504,5 @@ every crossing are given in [Crossings of the ranges](crossings.md).
   0.13 pF MIM to vdd, which couples supply ripple into the trim current.
 - The model has no noise, droop, supply or temperature dependence beyond that of its fitted parameters, and its
   parameters are fitted at the three corners only.
-- The trim and power-up benches were not run at the four crossings.
+- The trim, power-up, well and phases benches were not run at the four crossings, and the settle, feedthrough, loop,
+  noise, supply and startup benches were run there only on the circuit before the input switch rework.

@@ -2,11 +2,11 @@
 
 With the extracted core, THD at ss_cold is −70.0 dBc, and with the same three cells as schematics it is −80.6 dBc,
 both with HD2 dominant. To find which drawn capacitances cost the difference, the thd deck that signoff simulated
-at ss_cold on the extracted core (/work/runs/h3/thd_base) was rerun in ngspice outside signoff, with the same header,
+at ss_cold on the extracted core of commit ac25b75 (run thd_base) was rerun in ngspice outside signoff, with the same header,
 models and netlists and one thread, on copies in which coupling capacitors of the extracted ebesh_core were
 deleted net by net. Nothing else in the copies was changed. Each held record was judged by the post of the thd
 bench (64 points, 31 cycles), once. The unchanged copy gave −70.04 dBc, the figure of the signoff run, and the
-schematic figure is from /work/runs/h3/thd_schematic. Each removal has its own folder /work/runs/h3/wiring/NAME,
+schematic figure is from run thd_schematic. Each removal has its own run wiring/NAME,
 with the deleted capacitors listed in removed.txt. The net names are those of ebesh_bootsw (gate is the boosted
 gate of S1, top and bottom are the plates of the boost capacitor).
 
