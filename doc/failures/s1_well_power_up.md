@@ -19,5 +19,19 @@ with the peak at the end of the ramp (well bench, extracted core, runs f1_well_s
 lifted by another path as well. The most likely one is the boost capacitor: while clear is low, Mbottom leaves the
 bottom plate floating, and the top plate, charged towards vddl through Mcharge as the supply rises, carries it up.
 The same attempt cost 0.009 pC of edge charge at tt (the extra track on stack) and put the gate stress at ss_cold
-at −39 mV, so it was not kept. The next step is to hold Mbottom on, and the input gate open, from power-up until
-the first hold phase has charged the boost capacitor. The row junction_forward stands in signoff/pending until then.
+at −39 mV, so it was not kept.
+
+A second attempt made clear an AND-OR-invert of p1, late, en and a buffered copy of stack, so that Mbottom lets go of
+the bottom plate only once the gate has its charge. It read 0.667 V at ss_cold and 0.511 V at tt (runs f2_well_sc
+and f2_well_tt) and lowered the stress margin at ss_cold to 28.0 mV, so it was not kept either. The well deck of
+that attempt, rerun at tt with the bootstrap's nodes saved, showed the path. While the supply is below about
+1.3 V the inner-rail logic cannot hold its outputs at the rails: clear, en and the other control nodes sit between
+0.1 and 0.4 V, so Mbottom is off and enb is low, and the input gate's p-fet, whose source is vin at two thirds of
+the supply, conducts. The bottom plate and the well follow vin, while S1, whose gate has no boost yet, leaves node a
+on Cs. The forward bias peaks at 0.46 V at 70 ns, just before the logic comes up, and vanishes once clear rises at
+about 75 ns. At ss_cold the logic comes up only at the end of the ramp.
+
+So the fault is one of the supply ramp itself, and any control of the input gate from the inner-rail logic is too
+late. A mend needs the input gate's p-fet held off by a node that is high from the first tens of millivolts of
+supply, for example its gate pulled to vdd through a device that needs no logic, or the well tied to node a rather
+than to vin until the supply is up. The row junction_forward stands in signoff/pending until then.
