@@ -315,9 +315,9 @@ are in the datasheet.
 
 signoff/pending lists what is not met, with its reason, and CI prints it.
 
-- junction_forward: as the supply ramps, the phase generator comes up in track before the boost capacitor has ever
-  been charged, so the input gate joins S1's well to vin while S1 is off, and the well's junction to node a is
-  forward-biased until the first hold start, by 0.67 V at ss_cold, 0.52 V at tt and 0.39 V at ff_hot (well bench,
+- junction_forward: while the supply ramps and is below about 1.3 V, the inner-rail logic cannot hold the input
+  gate's p-fet off, so S1's well follows vin while S1, whose boost capacitor is still empty, leaves node a low on
+  Cs. The well's junction to node a is forward-biased in the ramp, by 0.67 V at ss_cold, 0.52 V at tt and 0.39 V at ff_hot (well bench,
   CI run of commit 2da6514, doc/failures/s1_well_power_up.md). The source junction reached at most 0.023 V and the
   deep n-well junction 0.003 V in the same runs. Runs made while designing, on a slightly earlier bootstrap, put
   every later edge within 0.033 V of zero bias on the drain junction too.

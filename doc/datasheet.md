@@ -250,8 +250,8 @@ junction_forward takes the largest of the four, which must be at most 0.3 V.
 | well to deep n-well (vdd) | 0.002 | 0.002 | 0.003 | at 1 ns, before the supply rises |
 | substrate (vss) to deep n-well | 0 | 0 | 0 | |
 
-The drain junction is forward-biased in the ramp, while S1 is off and a rests on Cs far below vin, and it conducts
-until the first hold start clears the bottom plate (see What is not covered). The two junctions of the deep n-well are
+The drain junction is forward-biased in the ramp, while the input gate's p-fet, which the logic cannot yet hold
+off, lets the well follow vin and S1, with no boost yet, leaves a on Cs far below vin (see What is not covered). The two junctions of the deep n-well are
 read from node voltages, since the extraction holds no device for them.
 
 ## Offset trim
@@ -482,15 +482,14 @@ rework's in its own section, are given in [Crossings of the ranges](crossings.md
 ## What is not covered
 
 - The isolated p-well of S1 is forward-biased during power-up, by up to 0.674 V at ss_cold on its junction to a (see
-  Input charge), so the row junction_forward misses its 0.3 V and stands on the list of open items. The phase
-  generator comes out of the supply ramp in track before the boost capacitor has ever been charged, and the input
-  gate joins the well to vin while S1 is off. That is only part of the cause, because keeping the input gate open
-  until the gate had been boosted still left 0.669 V at ss_cold (well bench, extracted core, a run made while
-  designing). In that attempt the bottom plate floated while clear
-  was low, and the top plate, charged toward vddl through Mcharge as the supply rose, most likely carried it up. The
-  next step is to hold Mbottom on, and the input gate open, from power-up until the first hold phase has charged the
-  boost capacitor. Runs made while designing, on a slightly earlier bootstrap, kept the well within 0.033 V of zero
-  bias at every later edge (design failure note S1's well forward-biased during the supply ramp).
+  Input charge), so the row junction_forward misses its 0.3 V and stands on the list of open items. While the supply
+  is below about 1.3 V the inner-rail logic cannot hold its outputs at the rails, so Mbottom is off and the input
+  gate's p-fet, whose source is vin, conducts. The well follows vin while S1, whose boost capacitor is still empty,
+  leaves a on Cs. Two attempts that changed the logic (the input gate or clear waiting for the boosted gate) left
+  0.667 to 0.669 V at ss_cold (well bench, extracted core, runs made while designing). A mend needs the p-fet held off
+  by a node that is high from the start of the ramp. Runs made while designing, on a slightly earlier bootstrap, kept
+  the well within 0.033 V of zero bias at every later edge (design failure note S1's well forward-biased during the
+  supply ramp).
 - The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
   kit's model, so the kick bench leaves out its charge, about 0.01 pC at a track start at 1.2 V. With it the worst
   corner, ff_hot at 0.098 pC, would reach or just pass the 0.1 pC of the edge_charge row.

@@ -2,23 +2,21 @@
 
 The well bench ramps the supply, vcm and the bias together, as the power-up stress bench does, with the input
 rising with the supply to 1.2 V and the clock starting at the end of the ramp. The largest forward voltage of S1's
-drain junction (the isolated p-well, tied to the bottom plate, against node a) was 0.55 V at tt, 0.66 V at ss_cold
-and 0.40 V at ff_hot, all during the ramp or at the first track start after it (well bench, extracted core). At
-every later track start and hold start, after 0.8 V steps and through a full-scale tone, every junction of the well
-stayed within 0.033 V of zero bias, and the deep n-well junctions never reached 3 mV.
+drain junction (the isolated p-well, tied to the bottom plate, against node a) was 0.52 V at tt, 0.67 V at ss_cold
+and 0.39 V at ff_hot, all during the ramp (well bench, CI run of commit 2da6514, extracted core). In runs
+made while designing, on a slightly earlier bootstrap, every later track start and hold start, after 0.8 V steps
+and through a full-scale tone, kept every junction of the well within 0.033 V of zero bias, and the deep n-well
+junctions never reached 3 mV.
 
-The phase generator comes out of the ramp in track, with p1 high. The break-before-make pair then opens the input
-gate and joins the well to vin, which is near 1 V, while the boost capacitor has never been charged, so S1's gate
-sits near 0.5 V and S1 is off. Node a stays on Cs near 0.3 to 0.5 V, and the junction from the well to a conducts
-until the first hold start clears the bottom plate.
+The first reading of it was that the phase generator comes out of the ramp in track, with p1 high, so that the
+break-before-make pair joins the well to vin while the boost capacitor has never been charged and S1 is off. The
+attempts below show that the path is the input gate's p-fet while the supply is still low.
 
-This is not mended, and the mechanism above is only part of it. One attempt was run: en was made a three-input NOR
+This is not mended. The first attempt followed that reading: en was made a three-input NOR
 whose third input, the inverse of the node stack (the boosted gate as Mguard passes it, below vddl), keeps the
 input gate open until the gate has been boosted. The well bench still read 0.669 V at ss_cold and 0.517 V at tt,
 with the peak at the end of the ramp (well bench, extracted core, runs f1_well_sc and f1_well_tt). So the well is
-lifted by another path as well. The most likely one is the boost capacitor: while clear is low, Mbottom leaves the
-bottom plate floating, and the top plate, charged towards vddl through Mcharge as the supply rises, carries it up.
-The same attempt cost 0.009 pC of edge charge at tt (the extra track on stack) and put the gate stress at ss_cold
+lifted by another path. The same attempt cost 0.009 pC of edge charge at tt (the extra track on stack) and put the gate stress at ss_cold
 at −39 mV, so it was not kept.
 
 A second attempt made clear an AND-OR-invert of p1, late, en and a buffered copy of stack, so that Mbottom lets go of
@@ -26,8 +24,8 @@ the bottom plate only once the gate has its charge. It read 0.667 V at ss_cold a
 and f2_well_tt) and lowered the stress margin at ss_cold to 28.0 mV, so it was not kept either. The well deck of
 that attempt, rerun at tt with the bootstrap's nodes saved, showed the path. While the supply is below about
 1.3 V the inner-rail logic cannot hold its outputs at the rails: clear, en and the other control nodes sit between
-0.1 and 0.4 V, so Mbottom is off and enb is low, and the input gate's p-fet, whose source is vin at two thirds of
-the supply, conducts. The bottom plate and the well follow vin, while S1, whose gate has no boost yet, leaves node a
+0.1 and 0.4 V, so Mbottom is off. enb was not saved, but its driver sits on the same rails and cannot hold it high,
+so the input gate's p-fet, whose source is vin at two thirds of the supply, most likely conducts. The bottom plate and the well follow vin, while S1, whose gate has no boost yet, leaves node a
 on Cs. The forward bias peaks at 0.46 V at 70 ns, just before the logic comes up, and vanishes once clear rises at
 about 75 ns. At ss_cold the logic comes up only at the end of the ramp.
 
