@@ -469,6 +469,7 @@ _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 def read_phases(path):
     text = _read(path, "phases log")
+    # any ngspice error line in the log fails the read, through the trim reader's scan
     _printed(path, [])
     printed = {}
     for line in text.splitlines():
