@@ -3,8 +3,9 @@ EBESH core: hold-mode coupling from vin to the sampling plate x
 .param vdd=1.8 vcm=0.8
 .param frequency=1meg
 .include ../cells/ebesh_core.spice
+.include ../cells/ebesh_th.spice
 
-xcore vin vout vcm inn p1 p1b p1e p2 p2b vdd vss ebesh_core
+xsampling vin vout vcm inn p1 p1b p1e p2 p2b vdd vss ebesh_sampling
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -34,6 +34,9 @@ bdrop_0v4 drop_0v4 0 v=abs(v(source_0v4)-v(vin_0v4))
 bdrop_0v8 drop_0v8 0 v=abs(v(source_0v8)-v(vin_0v8))
 bdrop_1v2 drop_1v2 0 v=abs(v(source_1v2)-v(vin_1v2))
 
+* bias of the 1.2 V copy's well junction, p side less n side, reverse in track and in hold
+bwell_1v2 well_1v2 0 v=v(xhigh.xopen.xsampling.well)-v(vdd)
+
 * fine steps around the measured edges
 * Each corner of these pulse trains ends a time step, so a corner every 40 ps keeps the steps at or under
 * about 20 ps from 1 ns before each measured edge to 32 ns after it, and the rest runs at 1 ns.
@@ -42,7 +45,7 @@ vfine_fall fine_fall 0 pulse(0 1 {fall_edge-1n} 40p 40p 40p 120p 267)
 
 * three warm-up periods for the phase rails, then the track start and hold start of the fourth
 .options reltol=1e-5
-.save v(drop_0v4) v(drop_0v8) v(drop_1v2)
+.save v(drop_0v4) v(drop_0v8) v(drop_1v2) v(well_1v2)
 .tran 1n {fall_edge+window+1n} 0 1n
 
 .meas tran integral_track_0v4 integ v(drop_0v4) from={rise_edge} to={rise_edge+window}
@@ -59,6 +62,8 @@ vfine_fall fine_fall 0 pulse(0 1 {fall_edge-1n} 40p 40p 40p 120p 267)
 .meas tran charge_hold_0v4_pc param='integral_hold_0v4*1e9'
 .meas tran charge_hold_0v8_pc param='integral_hold_0v8*1e9'
 .meas tran charge_hold_1v2_pc param='integral_hold_1v2*1e9'
+.meas tran well_track_1v2_v find v(well_1v2) at={fall_edge-1n}
+.meas tran well_hold_1v2_v find v(well_1v2) at={rise_edge-1n}
 .meas tran edge_charge_pc param='max(max(max(charge_track_0v4_pc,charge_track_0v8_pc),max(charge_track_1v2_pc,charge_hold_0v4_pc)),max(charge_hold_0v8_pc,charge_hold_1v2_pc))'
 
 .end

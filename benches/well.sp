@@ -28,12 +28,11 @@ vtone source step sin(0 0.4 {tone} {start+3*period})
 rsource source vin 1k
 
 * forward voltage of each junction, p side less n side
-* The extraction names the bootstrap's nets flat inside the core (xinput_bottom), and signoff rewrites a
-* schematic path into that form only when the path begins at the core's own instance, which here sits two
-* levels down. The flat name is given, so this deck runs on the extracted core only.
-bdrain well_drain 0 v=v(xdut.xopen.xcore.xinput_bottom)-v(xdut.xopen.xcore.a)
-bsource well_source 0 v=v(xdut.xopen.xcore.xinput_bottom)-v(vin)
-bdeep well_deep 0 v=v(xdut.xopen.xcore.xinput_bottom)-v(vdd)
+* The well is the core's own port, the bottom plate, so these probes hold on the schematic and on the
+* extracted core alike. well_deep is the bias of the junction that ebesh_sampling adds.
+bdrain well_drain 0 v=v(xdut.xopen.xsampling.well)-v(xdut.xopen.xsampling.xcore.a)
+bsource well_source 0 v=v(xdut.xopen.xsampling.well)-v(vin)
+bdeep well_deep 0 v=v(xdut.xopen.xsampling.well)-v(vdd)
 bsubstrate well_substrate 0 v=v(vss)-v(vdd)
 
 * fine steps

@@ -1,4 +1,4 @@
-.subckt ebesh_bootsw vin a p1 p1b vdd vss
+.subckt ebesh_bootsw vin a p1 p1b vdd vss bottom
 
 * inner rails
 * The control logic runs between vssh and vddl, about 3.6 % of the supply inside the rails, and the boost
@@ -12,7 +12,9 @@ XCvssh vssh vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 mult=1 m=1
 
 * sampling switch
 * S1 sits alone in an isolated p-well whose tap is the bottom plate, so its body follows vin in track and
-* rests at vss in hold. The deep n-well under it and its n-well ring are tied to vdd.
+* rests at vss in hold. The deep n-well under it and its n-well ring are tied to vdd. Magic extracts no
+* well junctions, so the bottom plate is a port and the well's junction to the deep n-well is added beside
+* the core in ebesh_sampling (ebesh_th.spice), with the area and edge that layout/core.py draws.
 XMS1 a gate vin bottom sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 mult=1 m=1 $ the track time constant moves by 29 ohm of Ron over the input range at ss_cold
 
 * boost capacitor

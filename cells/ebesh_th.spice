@@ -5,7 +5,7 @@
 xclock clk p1 p1b p1e p2 p2b vdd vss ebesh_clkgen
 
 * sampling network, drawn
-xcore vin vout vcm_switch inn_switch p1 p1b p1e p2 p2b vdd vss ebesh_core
+xsampling vin vout vcm_switch inn_switch p1 p1b p1e p2 p2b vdd vss ebesh_sampling
 
 * hold amplifier and its trim
 xamp vcm inn_amp vout trimp trimn vbn vdd vss ebesh_opamp
@@ -30,3 +30,11 @@ cw_p2b p2b vss 12f
 .subckt ebesh_th vin vout vcm clk ibias trim0 trim1 trim2 trim3 trim4 vdd vss
 xopen vin vout vcm clk ibias trim0 trim1 trim2 trim3 trim4 vdd vss inn inn vcm ebesh_th_open
 .ends ebesh_th
+
+* the drawn core with the junction of S1's isolated p-well to its deep n-well
+* Magic extracts no well junctions, so the junction is added here, where every copy of the core gets it.
+* Area and edge are those of the well that layout/core.py draws (it prints them), 11.6 fF at zero bias.
+.subckt ebesh_sampling vin vout vcm inn p1 p1b p1e p2 p2b vdd vss
+xcore vin vout vcm inn p1 p1b p1e p2 p2b vdd vss well ebesh_core
+xwell well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=14.723 perim=15.62
+.ends ebesh_sampling

@@ -113,7 +113,13 @@ BOOST = "Cboost"
 LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer", "Cenb"]
 # the short dividers sit above Rmid's bodies
 UPPER_BAND = [("Rmid", ["Rtop", "Rbot"]), "Cvddl", "Cvssh"]
-PORTS = ["vin", "vout", "vcm", "inn", "p1", "p1b", "p1e", "p2", "p2b", "vdd", "vss"]
+PORTS = ["vin", "vout", "vcm", "inn", "p1", "p1b", "p1e", "p2", "p2b", "vdd", "vss", "bottom"]
+# the bottom plate leaves the core as its isolated p-well, whose junction to the deep n-well the level
+# above adds, since Magic extracts no well junctions
+PORT_NAMES = {"bottom": "well"}
+
+# isolated p-well as drawn, for its junction to the deep n-well: area in um2, perimeter in um
+WELL = {}
 
 PITCH = 0.8
 TRACK = 0.4
@@ -210,6 +216,9 @@ def build(path):
             taps.append((body_net, tap(canvas, x, 0, height, "p")))
             x += TAP_WIDTH + PTAP_TO_NWELL
             shapes = isolation(canvas, inner_left, -NDIFF_TO_NWELL, x, height + NDIFF_TO_NWELL)
+            pocket = box(inner_left, -NDIFF_TO_NWELL, x, height + NDIFF_TO_NWELL)
+            WELL["area"] = round(pocket.width() * pocket.height(), 3)
+            WELL["perimeter"] = round(2 * (pocket.width() + pocket.height()), 3)
             taps += [(ring_net, shape) for shape in shapes["taps"]]
             dnwell_right = shapes["outer"].right - RING_OUTSIDE
             x = shapes["outer"].right
@@ -449,7 +458,7 @@ def build(path):
         router = lower if net in lower.y else upper
         y = router.y[net][0]
         low, _ = router.spans[(net, y)]
-        canvas.label("met2", net, low - 0.15, y)
+        canvas.label("met2", PORT_NAMES.get(net, net), low - 0.15, y)
 
     canvas.finish()
     layout.write(path)
@@ -466,6 +475,7 @@ def main():
     segments = sum(row[4] for row in RESISTORS)
     print(f"ebesh_core: {bbox.width():.2f} x {bbox.height():.2f} um, {len(TRANSISTORS)} MOS in {fingers} fingers, "
           f"{len(CAPACITORS) + COLUMNS * ROWS} MIM, {len(RESISTORS)} resistors in {segments} segments, {args.output}")
+    print(f"isolated p-well: {WELL['area']:g} um2, {WELL['perimeter']:g} um")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -80,7 +81,7 @@ def test_core_holds_every_device_and_port(tmp_path):
 
     labels = layout.layer(*devices.LABELS["met2"])
     texts = {shape.text_string for shape in cell.shapes(labels).each() if shape.is_text()}
-    assert texts == set(core.PORTS)
+    assert texts == {core.PORT_NAMES.get(net, net) for net in core.PORTS}
 
 
 def test_row_missing_a_device_fails(tmp_path, monkeypatch):
@@ -140,3 +141,20 @@ def test_well_beside_the_deep_well_is_pushed_away(tmp_path, monkeypatch):
     monkeypatch.setattr(core, "ROW", [pocket, well] + rest)
     layout, cell, deep, nwell = build_wells(tmp_path / "ebesh_core.gds")
     assert nwell_clearance(deep, nwell, round(1 / layout.dbu)) == pytest.approx(4.5)
+
+
+def test_well_junction_matches_the_drawn_well(tmp_path):
+    layout, cell, deep, nwell = build_wells(tmp_path / "ebesh_core.gds")
+    hole = deep - nwell
+    area = hole.area() * layout.dbu ** 2
+    perimeter = hole.perimeter() * layout.dbu
+    assert core.WELL["area"] == pytest.approx(area, abs=1e-3)
+    assert core.WELL["perimeter"] == pytest.approx(perimeter, abs=1e-3)
+
+    # the junction beside the core carries the same area and edge
+    text = (ROOT / "cells" / "ebesh_th.spice").read_text()
+    line = re.search(r"(?im)^xwell\s+well\s+vdd\s+sky130_fd_pr__model__parasitic__diode_pw2dn\s+(.*)$", text)
+    assert line, "ebesh_sampling has no well junction"
+    values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.group(1)))
+    assert float(values["area"]) == pytest.approx(area, abs=1e-3)
+    assert float(values["perim"]) == pytest.approx(perimeter, abs=1e-3)
