@@ -7,7 +7,9 @@ EBESH kick: charge drawn from the 1 kohm source after each clock edge, DC input 
 .include fixture.spice
 
 * one clock for the three copies, high is track
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+* The clock starts high, so the operating point is the track state. Started in hold, x floats, the op-amp
+* sits at a rail, and the first track start dumps Cs into the source, which stopped runs on a too small step.
+vclock clock_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 rclock clock_source clk 50
 
 * copy at 0.4 V, on the fixture's load and reference

@@ -19,7 +19,7 @@ TRANSISTORS = [
     ("Mkick", "nfet_01v8", "steer", "track", "bottom", "vss", 0.42, 0.15),
     ("Mcharge", "pfet_01v8", "top", "gate", "vddl", "top", 2, 0.15),
     ("Mbottom", "nfet_01v8", "bottom", "clear", "vss", "vss", 6, 0.15),
-    ("Mpull", "pfet_01v8", "steer", "track", "vddl", "vdd", 0.42, 0.15),
+    ("Mpull", "pfet_01v8", "steer", "track", "vddl", "top", 0.42, 0.15),
     ("Mguard", "nfet_01v8", "gate", "vddl", "stack", "vss", 2, 0.15),
     ("Moff", "nfet_01v8", "stack", "clear", "off_stack", "vss", 2, 0.15),
     ("Mrest", "nfet_01v8", "off_stack", "p1b", "vssh", "vss", 2, 0.15),
@@ -67,7 +67,7 @@ CAPACITORS = [
     ("Cdischarge", "discharge", "vss", 4, 4),
     ("Cclear", "clear", "vss", 4, 4),
     ("Cstack", "stack", "vss", 2, 2),
-    ("Csteer", "steer", "vss", 3, 3),
+    ("Csteer", "steer", "bottom", 3, 3),
     ("Cenb", "enb", "vss", 3, 3),
 ]
 # res_high_po W=0.35: name, first end, second end, L, segments in series
@@ -88,11 +88,11 @@ UNIT_GAP = 2.4
 # p-well on deep n-well is ("pocket", ring net, body net, [members])
 ROW = [
     ("pocket", "vdd", "bottom", ["MS1"]),
-    "Mfollow", "ptap", "Mguard",
-    ("well", "top", ["Mtop", "Mcharge"]),
-    "ptap", "Minputn", "Mbottom", "Mkick", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
+    "Mfollow", "Mkick", "ptap", "Mguard",
+    ("well", "top", ["Mtop", "Mcharge", "Mpull"]),
+    "ptap", "Minputn", "Mbottom", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
     "ptap", "Mclearbn", "Menna", "Mennb", "Menbn", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
-    ("well", "vdd", ["Minputp", "Mpull", "Mlatep", "Mreqpa", "Mreqpb", "Mclearpa", "Mclearpc", "Mclearpb", "Mclearbp"]),
+    ("well", "vdd", ["Minputp", "Mlatep", "Mreqpa", "Mreqpb", "Mclearpa", "Mclearpc", "Mclearpb", "Mclearbp"]),
     ("well", "vdd", ["Menpa", "Menpb", "Menbp", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
     "ptap", "MS4n", "MS3", "MS5", "MS2", "ptap",
 ]
@@ -110,7 +110,7 @@ NEAR_LOWER = ["gate", "top"]
 NEAR_UPPER = ["gate"]
 BOOST = "Cboost"
 # small MIM below the lower tracks, left to right; rail dividers and decoupling above the upper tracks
-LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer", "Cenb"]
+LOWER_BAND = ["Csteer", "Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Cenb"]
 # the short dividers sit above Rmid's bodies
 UPPER_BAND = [("Rmid", ["Rtop", "Rbot"]), "Cvddl", "Cvssh"]
 PORTS = ["vin", "vout", "vcm", "inn", "p1", "p1b", "p1e", "p2", "p2b", "vdd", "vss", "bottom"]
