@@ -99,8 +99,8 @@ ROW = [
 # tracks below the row (source, drain, taps, small MIM) from the row down, and above it (gates, rails)
 # x lies between two vss tracks, and vin is the track nearest the row, so that the input's strips
 # run short and stay at the far end of the row from x.
-LOWER = ["vin", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a", "bottom",
-         "steer", "vss", "vddl", "vssh", "stack", "late", "mreq_stack", "reqb", "clear", "mclear_nstack", "mclear_stack", "clearb",
+LOWER = ["vin", "bottom", "steer", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a",
+         "vss", "vddl", "vssh", "stack", "late", "mreq_stack", "reqb", "clear", "mclear_nstack", "mclear_stack", "clearb",
          "men_stack", "en", "off_stack", "enb", "discharge", "mdischarge_stack", "track"]
 UPPER = ["p2b", "p2", "p1e", "p1", "p1b", "steer", "track", "late", "reqb", "clear", "clearb",
          "en", "discharge", "enb", "vddl", "vssh", "vss", "vdd"]
