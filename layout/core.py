@@ -98,7 +98,8 @@ ROW = [
 ]
 # tracks below the row (source, drain, taps, small MIM) from the row down, and above it (gates, rails)
 # x lies between two vss tracks, and vin is the track nearest the row, so that the input's strips
-# run short and stay at the far end of the row from x.
+# run short and stay at the far end of the row from x. The bottom plate and steer come next: vin lifts
+# them at each track start, and vin is the only neighbour that draws no charge from the source then.
 LOWER = ["vin", "bottom", "steer", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a",
          "vss", "vddl", "vssh", "stack", "late", "mreq_stack", "reqb", "clear", "mclear_nstack", "mclear_stack", "clearb",
          "men_stack", "en", "off_stack", "enb", "discharge", "mdischarge_stack", "track"]
