@@ -15,3 +15,9 @@ boosted nodes, S1 still on when S4 closed at the slow corner, Input gate drivers
 forward-biased during the supply ramp, and THD at ss_cold short of the design target. Run names in these notes
 (a1_thd_sc, b4_kick_ss_cold and the like) are `signoff sim` runs of one bench at one corner, made while designing
 and not kept in the project.
+
+The notes of the charge drawn at a track start read in order: Kick bench stopped at its first track start, Solver
+noise from the well junction's series resistance, and Charge drawn from the source at a track start. Their run
+names (f_kick, a4_thd and the like) are `signoff sim` runs, and their other folders (bk_ff, no_csteer_f and the
+like) are copies of a signoff run's deck, changed as the note says and run by hand outside signoff. Neither is kept
+in the project.
