@@ -2,7 +2,7 @@
 .subckt ebesh_th_open vin vout vcm clk ibias trim0 trim1 trim2 trim3 trim4 vdd vss inn_amp inn_switch vcm_switch
 
 * phases
-xclock clk p1 p1b p1e p2 p2b vdd vss ebesh_clkgen
+xclock clk p1 p1b p1e p2 p2b vcm vdd vss ebesh_clkgen
 
 * sampling network, drawn
 xcore vin vout vcm_switch inn_switch p1 p1b p1e p2 p2b vdd vss ebesh_core

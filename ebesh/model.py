@@ -160,7 +160,7 @@ def sampling_deck(header, netlist, vcm):
         f".include {header}",
         f".include {netlist}",
         "",
-        "xclock clk p1 p1b p1e p2 p2b vdd vss ebesh_clkgen",
+        "xclock clk p1 p1b p1e p2 p2b vcm vdd vss ebesh_clkgen",
         "xcore vin vout vcm inn p1 p1b p1e p2 p2b vdd vss ebesh_core",
         "",
         "vsupply vdd 0 {vdd}",

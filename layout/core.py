@@ -49,14 +49,14 @@ TRANSISTORS = [
     ("Mdischargepb", "pfet_01v8", "discharge", "clearb", "mdischarge_stack", "vdd", 3, 0.15),
     ("Mtrackn", "nfet_01v8", "track", "discharge", "vssh", "vss", 0.42, 0.15),
     ("Mtrackp", "pfet_01v8", "track", "discharge", "vddl", "vdd", 0.84, 0.15),
-    ("MS2", "nfet_01v8_lvt", "x", "p1e", "vcm", "vss", 22, 0.15),
+    ("MS2", "nfet_01v8_lvt", "x", "p1e", "vcm", "vss", 10, 0.15),
     ("MS3", "nfet_01v8_lvt", "inn", "p1", "vout", "vss", 2, 0.15),
     ("MS4n", "nfet_01v8_lvt", "a", "p2", "vout", "vss", 9, 0.15),
     ("MS4p", "pfet_01v8_lvt", "a", "p2b", "vout", "vdd", 12, 0.35),
-    ("MS5", "nfet_01v8_lvt", "x", "p2", "inn", "vss", 7.7, 0.15),
+    ("MS5", "nfet_01v8_lvt", "x", "p2", "inn", "vss", 3.85, 0.15),
 ]
 # fingers drawn for the wide switches, which keeps the row low; each finger is W / fingers wide
-FINGERS = {"MS1": 4, "Mbottom": 2, "MS2": 4, "MS4n": 2, "MS4p": 2, "MS5": 2}
+FINGERS = {"MS1": 4, "Mbottom": 2, "MS2": 2, "MS4n": 2, "MS4p": 2}
 # MIM: name, top plate, bottom plate, W, L
 CAPACITORS = [
     ("Cvddl", "vddl", "vss", 30, 30),
