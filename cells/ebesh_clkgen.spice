@@ -57,14 +57,14 @@ XMbvcmpb bottom_vcm bottom_vss mbvcm_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=
 * falls with p1e and cannot be pulled below vss.
 XClift lift_top lift_bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 mult=1 m=1 $ shares about 0.88 of vddl onto p1e
 XMliftcharge lift_top p1e vddl lift_top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
-XMlifttop p1e lift_steer lift_top lift_top sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.04667 nrs=0.04667 sa=0 sb=0 sd=0 mult=1 m=1
+XMlifttop p1e lift_steer lift_top lift_top sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.02333 nrs=0.02333 sa=0 sb=0 sd=0 mult=1 m=1 $ p1e must follow the top plate down when the bottom plate drops to vss, or Mliftfollow sees more than vdd at ss_cold
 XMliftfollow lift_steer p1e lift_bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
 XMliftkick lift_steer track_req lift_bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
 XMliftpull lift_steer p1e vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1 $ gated by p1e, so it cannot lift the floating bottom plate at hold start
 XMliftguard p1e vddl lift_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.04667 nrs=0.04667 sa=0 sb=0 sd=0 mult=1 m=1
 XMliftoff lift_stack p1en lift_rest vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.04667 nrs=0.04667 sa=0 sb=0 sd=0 mult=1 m=1
 XMliftrest lift_rest bottom_vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.04667 nrs=0.04667 sa=0 sb=0 sd=0 mult=1 m=1
-XMliftbottom lift_bottom bottom_vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 mult=1 m=1 $ holds the bottom plate while the top plate falls
+XMliftbottom lift_bottom bottom_vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.02333 nrs=0.02333 sa=0 sb=0 sd=0 mult=1 m=1 $ holds the bottom plate near vss while the top plate shares its charge at track start
 XMliftvcm lift_bottom bottom_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1 $ lvt, its gate at vddl must pass vcm at ss_cold
 
 * track phase, falling after p1e
