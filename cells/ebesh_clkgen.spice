@@ -53,8 +53,8 @@ XMbvcmpb bottom_vcm bottom_vss mbvcm_stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=
 * lifted to vcm, so S2 sees close to vddl from gate to source at every corner, where vdd on its gate left
 * it about 0.1 V of overdrive at ss_cold. p1e reaches about 2.1 V at ss_cold and 2.3 V at ff_hot, which
 * keeps S2 0.3 V or more inside the supply, and rests at vss in hold.
-* The discharge stack opens only with bottom_vss, so the bottom plate is held at vss before the top plate
-* falls with p1e and cannot be pulled below vss.
+* The discharge stack opens only with bottom_vss, so Mliftbottom already holds the bottom plate near vss
+* when the top plate falls with p1e.
 XClift lift_top lift_bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 mult=1 m=1 $ shares about 0.88 of vddl onto p1e
 XMliftcharge lift_top p1e vddl lift_top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
 XMlifttop p1e lift_steer lift_top lift_top sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.02333 nrs=0.02333 sa=0 sb=0 sd=0 mult=1 m=1 $ p1e must follow the top plate down when the bottom plate drops to vss, or Mliftfollow sees more than vdd at ss_cold

@@ -15,3 +15,8 @@ boosted nodes, S1 still on when S4 closed at the slow corner, Input gate drivers
 forward-biased during the supply ramp, and THD at ss_cold short of the design target. Run names in these notes
 (a1_thd_sc, b4_kick_ss_cold and the like) are `signoff sim` runs of one bench at one corner, made while designing
 and not kept in the project.
+
+The notes of the S2 rework read in order: S2 widened on a plain gate, S2's lifted gate drove its bottom plate past
+the rails, and the cause and fix in THD at ss_cold short of the design target. Pedestal moving between corners gives
+the new balance of S2 and S5. Their run names (base_thd_sc, s2b_thd and the like) are `signoff sim` runs or reruns
+of their decks by hand, made while designing and not kept in the project.

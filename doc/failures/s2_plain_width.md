@@ -18,8 +18,8 @@ change between corners or the offset itself but not both. The shifts from tt can
 offset at tt is about 11 mV. Mismatch adds up to about 2.4 mV to that (untrimmed offset, trim bench, CI run of
 2da6514), and the trim reaches 7.7 to 10.7 mV from code 0, so the worst samples could not be trimmed. With S5 at
 23.1 µm the offset fits the trim, but the corner shifts of +2.3 and −3.7 mV are far beyond the 1 mV that the trimmed
-offset allows for them. THD at ss_cold with S2 at 66 µm and S5 at 15.4 µm was −86.2 dBc (p1_thd_sc), so linearity
-was not the difficulty.
+offset allows for them. THD at ss_cold with S2 at 66 µm and S5 at 15.4 µm was −86.8 dBc with HD2 at −89.1 dBc,
+and the plate fit put S2 at 312 Ω (thd deck with the plate saved, p1_thd_sc), so linearity was not the difficulty.
 
 The width was not kept. S2 now stays narrow on a gate lifted above vdd (THD at ss_cold short of the design target,
 attempt 5).
