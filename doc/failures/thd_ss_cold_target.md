@@ -72,5 +72,6 @@ extracted core:
 
 The held offset moves by −0.09 and −0.06 mV from tt to ss_cold and ff_hot (function bench, s2b_function), the
 trimmed offset of 30 mismatch samples is at most 0.33, 0.43 and 0.48 mV at tt, ss_cold and ff_hot (trim bench,
-s2b_trim), and the gate stress at ss_cold is again set by the input bootstrap, 30.3 mV (s2b_stress). The crossings were not rerun. The
-ron_swing row moved past its limit at ss_cold with the faster track (Ron swing read with a faster track).
+s2b_trim), and the gate stress at ss_cold is again set by the input bootstrap, 30.3 mV (s2b_stress). The crossings
+were not rerun. The ron_swing row moved past its limit at ss_cold with the faster track (Ron swing read with a
+faster track).
