@@ -161,7 +161,7 @@ def sampling_deck(header, netlist, vcm):
         f".include {netlist}",
         f".include {TOP}",
         "",
-        "xclock clk p1 p1b p1e p2 p2b vdd vss ebesh_clkgen",
+        "xclock clk p1 p1b p1e p2 p2b vcm vdd vss ebesh_clkgen",
         "xsampling vin vout vcm inn p1 p1b p1e p2 p2b vdd vss ebesh_sampling",
         "",
         "vsupply vdd 0 {vdd}",
