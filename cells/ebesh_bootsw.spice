@@ -23,7 +23,7 @@ XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 mult=1 m=1 $ a 
 * input gate
 * A transmission gate driven from the logic, not from the boosted gate, joins the bottom plate to vin only
 * while Mbottom is off, so vin never sees a path to vss. en and clear are a break-before-make pair of NORs.
-XMinputn bottom en vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.056 nrs=0.056 sa=0 sb=0 sd=0 mult=1 m=1 $ weakest near vcm at ss_cold, where a slow bottom plate lags vin and raises Ron
+XMinputn bottom en vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 mult=1 m=1 $ weakest near vcm at ss_cold, where a slow bottom plate lags vin and raises the fitted Ron; 3.5 um holds the Ron swing to 25 ohm there
 XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0 mult=1 m=1 $ wider adds junction charge at each track start
 
 * track side

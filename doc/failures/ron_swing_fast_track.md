@@ -18,3 +18,11 @@ S2 at 6 µm, about 200 Ω, with S5 unchanged read 49.4 Ω (v6_model_sc), so a na
 bring the row back. The model built from these fits reads −75.1 dBc at ss_cold (model_thd, s2b_model_thd) against
 −87.0 dBc from the transistors, and HD3 at −77.7 dBc dominates it, as a bump at mid-scale would give. The mend
 belongs to the input gate or to the fit and was not made here. THD on the extracted core is not affected.
+
+## Fix
+
+Two changes brought the row back. The track-start rework that moved Csteer onto the bottom plate and the bottom
+plate's track beside vin (note Charge drawn from the source at a track start) lightened the plate, and on the merge
+of both changes the row read 31.9 Ω at ss_cold (m_model_sc). Minputn, the input gate's n-fet, then went from 2.5 to
+3.5 µm, which reads 25.3 Ω at ss_cold (n35_model_sc), with the track start's charge at ff_hot unchanged at
+0.0788 pC (n35_kick_ff). Both are model_settle and kick runs of one corner on the extracted core.
