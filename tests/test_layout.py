@@ -153,8 +153,8 @@ def test_well_junction_matches_the_drawn_well(tmp_path):
 
     # the junction beside the core carries the same area and edge
     text = (ROOT / "cells" / "ebesh_th.spice").read_text()
-    line = re.search(r"(?im)^xwell\s+well\s+vdd\s+sky130_fd_pr__model__parasitic__diode_pw2dn\s+(.*)$", text)
+    line = re.search(r"(?im)^dwell\s+well\s+vdd\s+well_junction\s+(.*)$", text)
     assert line, "ebesh_sampling has no well junction"
     values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.group(1)))
     assert float(values["area"]) == pytest.approx(area, abs=1e-3)
-    assert float(values["perim"]) == pytest.approx(perimeter, abs=1e-3)
+    assert float(values["pj"]) == pytest.approx(perimeter, abs=1e-3)

@@ -15,3 +15,6 @@ boosted nodes, S1 still on when S4 closed at the slow corner, Input gate drivers
 forward-biased during the supply ramp, and THD at ss_cold short of the design target. Run names in these notes
 (a1_thd_sc, b4_kick_ss_cold and the like) are `signoff sim` runs of one bench at one corner, made while designing
 and not kept in the project.
+
+The power-up notes of the input switch read in order: S1's well forward-biased during the supply ramp, and Well
+junction current from the kit's series resistance.
