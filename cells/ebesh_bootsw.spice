@@ -26,6 +26,14 @@ XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 mult=1 m=1 $ a 
 XMinputn bottom en vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.056 nrs=0.056 sa=0 sb=0 sd=0 mult=1 m=1 $ weakest near vcm at ss_cold, where a slow bottom plate lags vin and raises Ron
 XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.028 nrs=0.028 sa=0 sb=0 sd=0 mult=1 m=1 $ wider adds junction charge at each track start
 
+* power-up hold
+* Until the supply passes about 0.95 V at ss_cold the inner-rail logic drives neither enb nor clear, and
+* Mcharge fills the top plate from vddl while the bottom plate floats. Mlift and Cenb pull enb toward vdd
+* instead, which holds the input gate's p-fet off and turns Mkeep on, so the bottom plate stays at vss.
+* The enb inverter overrides Mlift once the logic is up.
+XMlift enb vssh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.64 uA at ss_cold and 1.6 uA at ff_hot while enb is low, lvt like the gate it holds off
+XMkeep bottom enb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 16 nA with 0.5 V on its gate at ss_cold, weak enough that its overlap with Minputn at hold start draws little
+
 * track side
 XMtop gate steer top top sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.09333 nrs=0.09333 sa=0 sb=0 sd=0 mult=1 m=1 $ well on top, the highest node, narrow to slow the charge share
 XMfollow steer gate bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.3333 nrs=0.3333 sa=0 sb=0 sd=0 mult=1 m=1
@@ -81,9 +89,9 @@ XMtrackp track discharge vddl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=
 * steer and the gate less far beyond the rails at track start.
 XCtrack track vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
 XCdischarge discharge vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1
-XCclear clear vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1 $ holds clear within the supply against the kicks of late, track and discharge beside it
+XCclear clear vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 mult=1 m=1 $ holds clear within the supply against the kicks of late, track and discharge beside it, and lifts it with a fast supply ramp
 XCstack stack vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 mult=1 m=1
-XCenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ keeps the input gate's pfet within the supply as it closes
+XCenb enb vdd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ keeps the input gate's pfet within the supply as it closes, and lifts enb with the supply faster than Mlift can
 XCsteer steer vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1
 
 .ends ebesh_bootsw

@@ -14,6 +14,8 @@ TRANSISTORS = [
     ("MS1", "nfet_01v8", "a", "gate", "vin", "bottom", 10, 0.15),
     ("Minputn", "nfet_01v8_lvt", "bottom", "en", "vin", "vss", 2.5, 0.15),
     ("Minputp", "pfet_01v8_lvt", "bottom", "enb", "vin", "vdd", 5, 0.35),
+    ("Mlift", "pfet_01v8_lvt", "enb", "vssh", "vdd", "vdd", 0.42, 20),
+    ("Mkeep", "nfet_01v8_lvt", "bottom", "enb", "vss", "vss", 0.42, 2),
     ("Mtop", "pfet_01v8", "gate", "steer", "top", "top", 1.5, 0.15),
     ("Mfollow", "nfet_01v8", "steer", "gate", "bottom", "vss", 0.42, 0.15),
     ("Mkick", "nfet_01v8", "steer", "track", "bottom", "vss", 0.42, 0.15),
@@ -65,10 +67,10 @@ CAPACITORS = [
     ("Clate", "late", "vss", 4.5, 4.5),
     ("Ctrack", "track", "vss", 2, 2),
     ("Cdischarge", "discharge", "vss", 4, 4),
-    ("Cclear", "clear", "vss", 4, 4),
+    ("Cclear", "clear", "vdd", 4, 4),
     ("Cstack", "stack", "vss", 2, 2),
     ("Csteer", "steer", "vss", 3, 3),
-    ("Cenb", "enb", "vss", 3, 3),
+    ("Cenb", "enb", "vdd", 3, 3),
 ]
 # res_high_po W=0.35: name, first end, second end, L, segments in series
 # Every extra pair of heads adds about 960 ohm in the kit's model, so Rmid is drawn in two segments
@@ -90,9 +92,10 @@ ROW = [
     ("pocket", "vdd", "bottom", ["MS1"]),
     "Mfollow", "ptap", "Mguard",
     ("well", "top", ["Mtop", "Mcharge"]),
-    "ptap", "Minputn", "Mbottom", "Mkick", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
+    "ptap", "Minputn", "Mbottom", "Mkeep", "Mkick", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
     "ptap", "Mclearbn", "Menna", "Mennb", "Menbn", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
     ("well", "vdd", ["Minputp", "Mpull", "Mlatep", "Mreqpa", "Mreqpb", "Mclearpa", "Mclearpc", "Mclearpb", "Mclearbp"]),
+    ("well", "vdd", ["Mlift"]),
     ("well", "vdd", ["Menpa", "Menpb", "Menbp", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
     "ptap", "MS4n", "MS3", "MS5", "MS2", "ptap",
 ]
@@ -126,6 +129,7 @@ TRACK = 0.4
 DEVICE_GAP = 0.6
 WELL_GAP = 1.2
 CLEAR = 3.0
+LONG = 5.0
 NEAR_PITCH = 0.6
 # kit rules around the deep n-well: other n-wells, n-diffusion and p-taps to its ring
 DNWELL_TO_NWELL = 4.5
@@ -231,6 +235,11 @@ def build(path):
             if dnwell_right is not None:
                 x = max(x, dnwell_right + DNWELL_TO_NWELL + 0.18)
             left = x
+            # a long channel puts the far end of its well past the kit's 15 um from a tap, so it gets one each side
+            if any(devices[name][7] > LONG for name in members):
+                height = max(devices[name][6] / FINGERS.get(name, 1) for name in members)
+                taps.append((well_net, tap(canvas, x, 0, max(height, 1.0), "n")))
+                x += TAP_WIDTH + DEVICE_GAP
             x, height = place(x, members)
             taps.append((well_net, tap(canvas, x, 0, max(height, 1.0), "n")))
             x += TAP_WIDTH
