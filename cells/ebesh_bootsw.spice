@@ -28,10 +28,11 @@ XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 
 
 * power-up hold
 * Until the supply passes about 0.95 V at ss_cold the inner-rail logic drives neither enb nor clear, and
-* Mcharge fills the top plate from vddl while the bottom plate floats. Mlift and Cenb pull enb toward vdd
-* instead, which holds the input gate's p-fet off and turns Mkeep on, so the bottom plate stays at vss.
-* The enb inverter overrides Mlift once the logic is up.
-XMlift enb vssh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.64 uA at ss_cold and 1.6 uA at ff_hot while enb is low, lvt like the gate it holds off
+* Mcharge fills the top plate from vddl while the bottom plate floats. Mlift and Cenb pull enb up instead,
+* which holds the input gate's p-fet off and turns Mkeep on, so the bottom plate stays at vss. The enb
+* inverter overrides Mlift once the logic is up. Mlift runs from vddl, whose lag behind vdd in the ramp
+* keeps its gate further inside the supply than a source at vdd and a gate at vssh would.
+XMlift enb vss vddl vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.6 uA at ss_cold and 1.5 uA at ff_hot while enb is low, lvt like the gate it holds off
 XMkeep bottom enb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 16 nA with 0.5 V on its gate at ss_cold, weak enough that its overlap with Minputn at hold start draws little
 
 * track side

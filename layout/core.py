@@ -14,7 +14,7 @@ TRANSISTORS = [
     ("MS1", "nfet_01v8", "a", "gate", "vin", "bottom", 10, 0.15),
     ("Minputn", "nfet_01v8_lvt", "bottom", "en", "vin", "vss", 2.5, 0.15),
     ("Minputp", "pfet_01v8_lvt", "bottom", "enb", "vin", "vdd", 5, 0.35),
-    ("Mlift", "pfet_01v8_lvt", "enb", "vssh", "vdd", "vdd", 0.42, 20),
+    ("Mlift", "pfet_01v8_lvt", "enb", "vss", "vddl", "vdd", 0.42, 20),
     ("Mkeep", "nfet_01v8_lvt", "bottom", "enb", "vss", "vss", 0.42, 2),
     ("Mtop", "pfet_01v8", "gate", "steer", "top", "top", 1.5, 0.15),
     ("Mfollow", "nfet_01v8", "steer", "gate", "bottom", "vss", 0.42, 0.15),
