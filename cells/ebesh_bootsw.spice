@@ -5,7 +5,8 @@
 * capacitor charges to vddl. The kicks on the plates and on the gate at track start then stay within
 * the supply across every device.
 XRtop vdd vddl vss sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1 $ about 4 kohm, 65 mV at 1.8 V
-XRmid vddl vssh vss sky130_fd_pr__res_high_po W=0.35 L=98 mult=1 m=1 $ about 17 uA at 1.8 V
+XRmidupper vddl middle vss sky130_fd_pr__res_high_po W=0.35 L=49 mult=1 m=1 $ with Rmidlower about 17 uA at 1.8 V
+XRmidlower middle vssh vss sky130_fd_pr__res_high_po W=0.35 L=49 mult=1 m=1 $ the joint gives Mready half the supply
 XRbot vssh vss vss sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
 XCvddl vddl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 mult=1 m=1 $ recharges the boost capacitor
 XCvssh vssh vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 mult=1 m=1
@@ -29,11 +30,18 @@ XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 
 * power-up hold
 * Until the supply passes about 0.95 V at ss_cold the inner-rail logic drives neither enb nor clear, and
 * Mcharge fills the top plate from vddl while the bottom plate floats. Mlift and Cenb pull enb up instead,
-* which holds the input gate's p-fet off and turns Mkeep on, so the bottom plate stays at vss. The enb
-* inverter overrides Mlift once the logic is up. Mlift runs from vddl, whose lag behind vdd in the ramp
-* keeps its gate further inside the supply than a source at vdd and a gate at vssh would.
+* which holds the input gate's p-fet off, and the enb inverter overrides Mlift once the logic is up. Mlift
+* runs from vddl, whose lag behind vdd in the ramp keeps its gate further inside the supply than a source at
+* vdd and a gate at vssh would.
 XMlift enb vss vddl vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.6 uA at ss_cold and 1.5 uA at ff_hot while enb is low, lvt like the gate it holds off
-XMkeep bottom enb vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 16 nA with 0.5 V on its gate at ss_cold, weak enough that its overlap with Minputn at hold start draws little
+* start stays high until half the supply turns Mready on, above 1.15 V at ss_cold and 0.85 V at ff_hot,
+* which is after the logic is up at each corner. Mkeep holds the bottom plate at vss meanwhile. It is gated
+* by start rather than enb, because an enb-gated keeper overlaps the input gate at each track start and
+* added 0.016 pC to the charge drawn from a 1.2 V input at tt.
+XMstart start vss vddl vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ the same pull-up as Mlift
+XMready start middle vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ start under 0.07 V at full supply at every corner
+XMkeep bottom start vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 16 nA with 0.5 V on its gate at ss_cold, against Mcharge's leakage into the top plate
+XCstart start vdd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ lifts start with the supply faster than Mstart can, as Cenb does enb
 
 * track side
 XMtop gate steer top top sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.09333 nrs=0.09333 sa=0 sb=0 sd=0 mult=1 m=1 $ well on top, the highest node, narrow to slow the charge share

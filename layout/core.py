@@ -15,7 +15,9 @@ TRANSISTORS = [
     ("Minputn", "nfet_01v8_lvt", "bottom", "en", "vin", "vss", 2.5, 0.15),
     ("Minputp", "pfet_01v8_lvt", "bottom", "enb", "vin", "vdd", 5, 0.35),
     ("Mlift", "pfet_01v8_lvt", "enb", "vss", "vddl", "vdd", 0.42, 20),
-    ("Mkeep", "nfet_01v8_lvt", "bottom", "enb", "vss", "vss", 0.42, 2),
+    ("Mstart", "pfet_01v8_lvt", "start", "vss", "vddl", "vdd", 0.42, 20),
+    ("Mready", "nfet_01v8_lvt", "start", "middle", "vss", "vss", 0.42, 2),
+    ("Mkeep", "nfet_01v8_lvt", "bottom", "start", "vss", "vss", 0.42, 2),
     ("Mtop", "pfet_01v8", "gate", "steer", "top", "top", 1.5, 0.15),
     ("Mfollow", "nfet_01v8", "steer", "gate", "bottom", "vss", 0.42, 0.15),
     ("Mkick", "nfet_01v8", "steer", "track", "bottom", "vss", 0.42, 0.15),
@@ -71,6 +73,7 @@ CAPACITORS = [
     ("Cstack", "stack", "vss", 2, 2),
     ("Csteer", "steer", "vss", 3, 3),
     ("Cenb", "enb", "vdd", 3, 3),
+    ("Cstart", "start", "vdd", 3, 3),
 ]
 # res_high_po W=0.35: name, first end, second end, L, segments in series
 # Every extra pair of heads adds about 960 ohm in the kit's model, so Rmid is drawn in two segments
@@ -80,6 +83,8 @@ RESISTORS = [
     ("Rmid", "vddl", "vssh", 98, 2),
     ("Rbot", "vssh", "vss", 3, 1),
 ]
+# the joint between a divider's two segments that is a net of its own
+JOINTS = {"Rmid": "middle"}
 # sampling capacitor: unit W = L, grid of columns by rows, units in the middle, dummies around
 UNIT = 9.6
 COLUMNS = 6
@@ -92,10 +97,11 @@ ROW = [
     ("pocket", "vdd", "bottom", ["MS1"]),
     "Mfollow", "ptap", "Mguard",
     ("well", "top", ["Mtop", "Mcharge"]),
-    "ptap", "Minputn", "Mbottom", "Mkeep", "Mkick", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
+    "ptap", "Minputn", "Mbottom", "Mkeep", "Mready", "Mkick", "Moff", "Mrest", "Mlaten", "Mreqna", "Mreqnb", "Mclearna", "Mclearnc", "Mclearnb",
     "ptap", "Mclearbn", "Menna", "Mennb", "Menbn", "Mdischargena", "Mdischargenb", "Mtrackn", "ptap",
     ("well", "vdd", ["Minputp", "Mpull", "Mlatep", "Mreqpa", "Mreqpb", "Mclearpa", "Mclearpc", "Mclearpb", "Mclearbp"]),
     ("well", "vdd", ["Mlift"]),
+    ("well", "vdd", ["Mstart"]),
     ("well", "vdd", ["Menpa", "Menpb", "Menbp", "Mdischargepa", "Mdischargepb", "Mtrackp", "MS4p"]),
     "ptap", "MS4n", "MS3", "MS5", "MS2", "ptap",
 ]
@@ -104,16 +110,16 @@ ROW = [
 # run short and stay at the far end of the row from x.
 LOWER = ["vin", "vdd", "vout", "inn", "vcm", "vss", "x", "vss", "a", "bottom",
          "steer", "vss", "vddl", "vssh", "stack", "late", "mreq_stack", "reqb", "clear", "mclear_nstack", "mclear_stack", "clearb",
-         "men_stack", "en", "off_stack", "enb", "discharge", "mdischarge_stack", "track"]
+         "men_stack", "en", "off_stack", "enb", "discharge", "mdischarge_stack", "track", "start"]
 UPPER = ["p2b", "p2", "p1e", "p1", "p1b", "steer", "track", "late", "reqb", "clear", "clearb",
-         "en", "discharge", "enb", "vddl", "vssh", "vss", "vdd"]
+         "en", "discharge", "enb", "vddl", "vssh", "vss", "vdd", "start", "middle"]
 # The boosted nodes have no tracks. They run on short bars of their own between the row and the
 # tracks, which reach only the bootstrap's devices, under the boost capacitor's bottom plate.
 NEAR_LOWER = ["gate", "top"]
 NEAR_UPPER = ["gate"]
 BOOST = "Cboost"
 # small MIM below the lower tracks, left to right; rail dividers and decoupling above the upper tracks
-LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer", "Cenb"]
+LOWER_BAND = ["Clate", "Ctrack", "Cdischarge", "Cclear", "Cstack", "Csteer", "Cenb", "Cstart"]
 # the short dividers sit above Rmid's bodies
 UPPER_BAND = [("Rmid", ["Rtop", "Rbot"]), "Cvddl", "Cvssh"]
 PORTS = ["vin", "vout", "vcm", "inn", "p1", "p1b", "p1e", "p2", "p2b", "vdd", "vss", "bottom"]
@@ -358,6 +364,13 @@ def build(path):
             canvas.rect("li", end_x + offset - 0.165, end_y - 0.165, end_x + offset + 0.165, end_y + 0.165)
             canvas.stack(end_x + offset, end_y, "li", "met3")
             upper.pin(net, end_x + offset, end_y, "met3")
+        if name in JOINTS:
+            if segments != 2:
+                raise ValueError(f"{name} needs two segments for its joint")
+            joint_x = x0 + body + 1.0
+            joint_y = y0 + (1.2 + 0.35) / 2
+            canvas.stack(joint_x, joint_y, "li", "met3")
+            upper.pin(JOINTS[name], joint_x, joint_y, "met3")
         return body, y0 + (segments - 1) * 1.2 + 0.35
 
     x = 2.5
