@@ -70,8 +70,8 @@ def test_core_holds_every_device_and_port(tmp_path):
     cell = layout.top_cell()
     assert cell.name == "ebesh_core"
 
-    # 10 MIM of the bootstrap and the 6 x 4 array
-    assert region(layout, cell, "capm").count() == 10 + 24
+    # the bootstrap's MIM and the 6 x 4 array
+    assert region(layout, cell, "capm").count() == len(core.CAPACITORS) + 24
 
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
     fingers = sum(core.FINGERS.get(row[0], 1) for row in core.TRANSISTORS)
