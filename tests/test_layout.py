@@ -70,8 +70,8 @@ def test_core_holds_every_device_and_port(tmp_path):
     cell = layout.top_cell()
     assert cell.name == "ebesh_core"
 
-    # 10 MIM of the bootstrap and the 6 x 4 array
-    assert region(layout, cell, "capm").count() == 10 + 24
+    # the bootstrap's MIM and the 6 x 4 array
+    assert region(layout, cell, "capm").count() == len(core.CAPACITORS) + 24
 
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
     fingers = sum(core.FINGERS.get(row[0], 1) for row in core.TRANSISTORS)
@@ -157,4 +157,4 @@ def test_well_junction_matches_the_drawn_well(tmp_path):
     assert line, "ebesh_sampling has no well junction"
     values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.group(1)))
     assert float(values["area"]) == pytest.approx(area, abs=1e-3)
-    assert float(values["perim"]) == pytest.approx(perimeter, abs=1e-3)
+    assert float(values["pj"]) == pytest.approx(perimeter, abs=1e-3)

@@ -26,3 +26,6 @@ The notes of the S2 rework read in order: S2 widened on a plain gate, S2's lifte
 the rails, the cause and fix in THD at ss_cold short of the design target, and Ron swing read with a faster track.
 Pedestal moving between corners gives the new balance of S2 and S5. Their run names (base_thd_sc, s2b_thd and the
 like) are `signoff sim` runs or reruns of their decks by hand, made while designing and not kept in the project.
+
+The power-up notes of the input switch read in order: S1's well forward-biased during the supply ramp, and Well
+junction current from the kit's series resistance.
