@@ -157,4 +157,4 @@ def test_well_junction_matches_the_drawn_well(tmp_path):
     assert line, "ebesh_sampling has no well junction"
     values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.group(1)))
     assert float(values["area"]) == pytest.approx(area, abs=1e-3)
-    assert float(values["pj"]) == pytest.approx(perimeter, abs=1e-3)
+    assert float(values["perim"]) == pytest.approx(perimeter, abs=1e-3)
