@@ -34,7 +34,7 @@ XMinputp bottom enb vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 
 * runs from vddl, whose lag behind vdd in the ramp keeps its gate further inside the supply than a source at
 * vdd and a gate at vssh would.
 XMlift enb vss vddl vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 0.6 uA at ss_cold and 1.5 uA at ff_hot while enb is low, lvt like the gate it holds off
-* start stays high until half the supply turns Mready on, above 1.15 V at ss_cold and 0.85 V at ff_hot,
+* The node start stays high until half the supply turns Mready on, above 1.15 V at ss_cold and 0.85 V at ff_hot,
 * which is after the logic is up at each corner. Mkeep holds the bottom plate at vss meanwhile. It is gated
 * by start rather than enb, because an enb-gated keeper overlaps the input gate at each track start and
 * added 0.016 pC to the charge drawn from a 1.2 V input at tt.
