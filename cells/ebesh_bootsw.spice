@@ -41,7 +41,7 @@ XMlift enb vss vddl vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 a
 XMstart start vss vddl vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ the same pull-up as Mlift
 XMready start middle vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ start under 0.07 V at full supply at every corner
 XMkeep bottom start vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 $ 16 nA with 0.5 V on its gate at ss_cold, against Mcharge's leakage into the top plate
-XCstart start vdd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 mult=1 m=1 $ lifts start with the supply faster than Mstart can, as Cenb does enb
+XCstart start vdd sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 mult=1 m=1 $ lifts start with a fast supply ramp, as Cenb does enb; 8 um against the 20 fF of its wiring to vss holds the well at ss_cold
 
 * track side
 XMtop gate steer top top sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.09333 nrs=0.09333 sa=0 sb=0 sd=0 mult=1 m=1 $ well on top, the highest node, narrow to slow the charge share

@@ -7,7 +7,9 @@ of the plan and the specification. Both readings were done by hand calculation, 
 them. R10 to R14 came from a reading of the first cut as built, against the specification and the changed plan,
 again by hand calculation, and R11 was confirmed from the trim bench's own logs of a CI run. EB-1 came from a reading of
 the plan's work beyond the specification, and R15 to R17 from a reading of the drawn core and the model as landed,
-both by hand calculation against the netlists and failure notes. The last column names
+both by hand calculation against the netlists and failure notes. R18 to R21 came from the review of the input
+switch as landed (a clean-clone CI run, a waveform run of the bootstrap and thd runs at ss_cold), and EB-6 and EB-7
+from a reading of the plan's rework of it by hand calculation. The last column names
 the bench or test that covers each case now, or says that the part is not built yet.
 
 .. list-table::
@@ -181,3 +183,53 @@ the bench or test that covers each case now, or says that the part is not built 
        discharge. S1 sits in an isolated p-well with its body on the bottom plate.
      - kick bench, row edge_charge (charge from the source over 30 ns after each edge, DC input at 0.4, 0.8 and
        1.2 V, at most 0.1 pC); well bench, row junction_forward
+   * - R18
+     - The extraction held no junction from S1's isolated p-well to its deep n-well (about 11.6 fF at zero
+       bias), which is charged from the source at every track start, so edge_charge read 0.098 pC at ff_hot
+       where more was drawn.
+     - a passing row that misses once the circuit is whole
+     - The bottom plate leaves ebesh_core as its port well, and ebesh_sampling in ebesh_th.spice adds the kit's
+       pw2dn junction (without its series resistance, see the failure note on it) with the area and edge that
+       layout/core.py draws, checked by a layout test. With it the track start read 0.106 pC at ff_hot. The
+       track start's charge was budgeted item by item, Csteer was returned to the bottom plate and the bottom
+       plate's track moved beside vin, which won back 0.027 pC (0.079 pC at ff_hot, one-corner kick runs).
+     - kick bench, row edge_charge at every corner; kick at fast_slow_passives (doc/crossings.md)
+   * - R19
+     - THD at ss_cold was −77.3 dBc. A fit of x − vcm against dvin/dt over the tone's track phases put S2 at
+       about 930 Ω with a square-law part of 0.11 mV at peak slope, which is the HD2.
+     - the last distortion at the slow corner
+     - S2's gate is lifted by a boost capacitor in the phase generator whose bottom plate goes to vcm in track,
+       so S2 sees about 0.88·vddl from gate to source at every corner (about 123 Ω at ss_cold). S2 is 10 µm and
+       S5 3.85 µm for the least pedestal shift. The fit is ebesh/slope.py.
+     - thd bench at every corner, project row thd_target at −80 dBc
+   * - R20
+     - junction_forward missed: S1's well was forward-biased by 0.67 V at ss_cold during the supply ramp, through
+       the input gate's p-fet while the logic was not up.
+     - a junction forward-biased at power-up
+     - Mlift holds enb up and Mkeep, gated by a start node that Mstart and Cstart hold high until half the
+       supply turns Mready on, holds the bottom plate at vss; Cenb and Cclear return to vdd.
+     - well bench (100 ns ramp) and well_slow bench (20 µs ramp), rows junction_forward and
+       junction_forward_slow
+   * - R21
+     - The datasheet reported thd_model met while the transistors gave less, because the model's α depends on
+       level only and has no term in (dvin/dt)².
+     - a model that reads better than the circuit
+     - The datasheet gives thd_model beside the transistors' THD at each corner. After the S2 rework the model
+       reads worse than the transistors at ss_cold, from HD3 of its level table, and the slope term the plate
+       fit gives is 0.4 µV, so the term was not added. The gap stands in signoff/pending.
+     - datasheet table of both; model_thd and thd benches
+   * - EB-6
+     - A capacitor from enb to vdd lifts enb only at the bench's ramp rate, 36 pA on a 1 ms soft start against
+       nanoamps of leakage in the undefined logic.
+     - a fix that mends the bench and not the chip
+     - The DC paths of R20 (Mlift, Mstart with Mready, Mkeep) hold the input gate's p-fet off and the bottom
+       plate at vss without logic. A 1 ms ramp at ss_cold was run by hand once (0.176 V of forward bias).
+     - well_slow bench (20 µs ramp); the 1 ms run is recorded in the power-up failure note
+   * - EB-7
+     - Diodes attached by flat net names in each deck must be repeated for every copy, and a name that does not
+       resolve leaves a floating diode with no error.
+     - a junction silently missing
+     - The junction sits in ebesh_sampling, through the core's own port, so every copy of the macro gets it.
+       The kick bench prints the junction's bias in track and in hold for the 1.2 V copy, and the well bench its
+       largest forward bias.
+     - kick and well benches

@@ -73,7 +73,7 @@ CAPACITORS = [
     ("Cstack", "stack", "vss", 2, 2),
     ("Csteer", "steer", "bottom", 3, 3),
     ("Cenb", "enb", "vdd", 3, 3),
-    ("Cstart", "start", "vdd", 3, 3),
+    ("Cstart", "start", "vdd", 8, 8),
 ]
 # res_high_po W=0.35: name, first end, second end, L, segments in series
 # Every extra pair of heads adds about 960 ohm in the kit's model, so Rmid is drawn in two segments

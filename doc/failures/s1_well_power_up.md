@@ -124,3 +124,13 @@ The 20 µm channels of Mlift and Mstart widen the core from 175.7 µm to 234.0 �
 does not run the bootstrap into track before the supply passes the release of start. With a clock already running
 during a slow ramp, Mkeep and a closed input gate would join vin to vss through Mkeep's 0.42/2 µm channel until start
 falls. That case is in no bench.
+
+## After the merge with the track-start and S2 rework
+
+On the core that also holds the track-start rework (Csteer on the bottom plate) and the lifted S2 gate, the well
+bench read 0.338 V at ss_cold (g_well_sc). Saved waveforms of that run show the well rising with the top plate to
+about half the supply by 60 ns while start, which the 20 fF of its wiring to vss held to half the supply against
+the 18 fF of Cstart, left Mkeep too weak. A stronger Mkeep alone (0.42/2 µm to 2/0.15 µm) gave 0.332 V, while Cstart
+at 6 × 6 µm gave 0.279 V and at 8 × 8 µm 0.255 V (hand runs of that deck with the extracted netlist edited). Cstart
+is now 8 × 8 µm, which reads 0.254 V on the 100 ns ramp and 0.170 V on the 20 µs ramp at ss_cold on the redrawn
+core (h_well_sc). Mkeep keeps its size, so its leakage into the bottom plate in operation is unchanged.
