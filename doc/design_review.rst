@@ -192,7 +192,8 @@ the bench or test that covers each case now, or says that the part is not built 
        pw2dn junction (without its series resistance, see the failure note on it) with the area and edge that
        layout/core.py draws, checked by a layout test. With it the track start read 0.106 pC at ff_hot. The
        track start's charge was budgeted item by item, Csteer was returned to the bottom plate and the bottom
-       plate's track moved beside vin, which won back 0.027 pC (0.079 pC at ff_hot, one-corner kick runs).
+       plate's track moved beside vin, which won back 0.027 pC (0.081 pC at ff_hot and 0.081 pC at
+       fast_slow_passives on the present core, CI run of commit 63a2719 and doc/crossings.md).
      - kick bench, row edge_charge at every corner; kick at fast_slow_passives (doc/crossings.md)
    * - R19
      - THD at ss_cold was −77.3 dBc. A fit of x − vcm against dvin/dt over the tone's track phases put S2 at
@@ -200,14 +201,16 @@ the bench or test that covers each case now, or says that the part is not built 
      - the last distortion at the slow corner
      - S2's gate is lifted by a boost capacitor in the phase generator whose bottom plate goes to vcm in track,
        so S2 sees about 0.88·vddl from gate to source at every corner (about 123 Ω at ss_cold). S2 is 10 µm and
-       S5 3.85 µm for the least pedestal shift. The fit is ebesh/slope.py.
+       S5 3.85 µm for the least pedestal shift. The fit is ebesh/slope.py. THD is −88.4, −86.7 and −88.7 dBc at tt,
+       ss_cold and ff_hot (CI run of commit 63a2719) and −86.5 dBc at slow_fast_passives.
      - thd bench at every corner, project row thd_target at −80 dBc
    * - R20
      - junction_forward missed: S1's well was forward-biased by 0.67 V at ss_cold during the supply ramp, through
        the input gate's p-fet while the logic was not up.
      - a junction forward-biased at power-up
      - Mlift holds enb up and Mkeep, gated by a start node that Mstart and Cstart hold high until half the
-       supply turns Mready on, holds the bottom plate at vss; Cenb and Cclear return to vdd.
+       supply turns Mready on, holds the bottom plate at vss; Cenb and Cclear return to vdd. The CI run of commit
+       63a2719 read at most 0.254 V on the 100 ns ramp and 0.170 V on the 20 µs ramp.
      - well bench (100 ns ramp) and well_slow bench (20 µs ramp), rows junction_forward and
        junction_forward_slow
    * - R21

@@ -34,37 +34,37 @@ a gain of one with no capacitor ratio.
 
 ## Results
 
-The table gives the worst figure of each row at each corner from the CI run of commit 2da6514 on 2026-12-23
+The table gives the worst figure of each row at each corner from the CI run of commit 63a2719 on 2026-12-24
 (`.ci/run` in a fresh clone with an empty HOME), written by `make results` from that run's folder. Every analog bench
 of that run simulates the Magic extraction of the drawn core (ebesh_bootsw, ebesh_switches and ebesh_capsamp with
-their wiring and coupling capacitance) together with the schematics of the phase generator, op-amp, trim DAC and
-bias, which carry junction areas and estimated wire loads. The model rows use parameters that the same run fitted
-at the same corner. A reported row gives the range over its runs. The rows from startup_low_supply down are the
-project's own. Every row held except junction_forward, which stands in signoff/pending (see Open items), so
-signoff/ebesh.toml ended SIGNOFF OPEN. Its three planted faults were caught (function_tt 400 mV, model_settling
-226 mV, logic_failures 9), and signoff/ebesh_core.toml ended SIGNOFF PASS. That `.ci/run` took 1459 s, 1176 s of it
-in the specification check and 260 s in the faults, while one other job shared the machine.
+their wiring and coupling capacitance) with the junction of S1's isolated p-well added beside it, together with the
+schematics of the phase generator, op-amp, trim DAC and bias, which carry junction areas and estimated wire loads.
+The model rows use parameters that the same run fitted at the same corner. A reported row gives the range over its
+runs. The rows from startup_low_supply down are the project's own. Every row held, so signoff/ebesh.toml ended
+SIGNOFF PASS with its three planted faults caught, and signoff/ebesh_core.toml ended SIGNOFF PASS with
+its planted layout fault caught. That `.ci/run` took 1966 s, 1632 s of it in the specification check and 301 s in
+the faults, while a crossings run of three benches at two crossings shared the machine for part of it.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 2 | mV | 0.2372 |  |  | met (extracted core) |
-| function | ≤ 2 | mV | 0.2372 | 0.2533 | 0.2968 | met (extracted core) |
-| settling | ≤ 0.2 | mV | 0.04943 | 0.004581 | 0.02692 | met (extracted core) |
-| gain_error | reported | % | -0.073 | -0.06785 | -0.08827 | reported (extracted core) |
-| thd | ≤ -66 | dBc | -88.98 | -77.27 | -89.29 | met (extracted core) |
+| function_tt | ≤ 2 | mV | 0.2778 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2778 | 0.2679 | 0.3463 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.04394 | 0.01353 | 0.04268 | met (extracted core) |
+| gain_error | reported | % | -0.08235 | -0.0769 | -0.1005 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -88.36 | -86.71 | -88.73 | met (extracted core) |
 | feedthrough | ≤ -72 | dB |  |  | -109.6 | met (extracted core) |
-| offset | ≤ 3 | mV | 0.3221 | 0.625 | 0.8566 | met (extracted core) |
-| offset_untrimmed | reported | mV | 0.6796 to 5.001 | 0.6866 to 5.171 | 0.3859 to 4.531 | reported (extracted core) |
-| trim_step | ≤ 0.8 | mV | 0.7316 |  |  | met (extracted core) |
-| trim_step_corners | ≤ 0.8 | mV | 0.7316 | 0.7219 | 0.7561 | stretch, met (extracted core) |
-| trim_span | reported | mV | 8.111 to 10.39 | 7.716 to 10.16 | 8.551 to 10.73 | reported (extracted core) |
-| noise | ≤ 120 | uV | 98.49 | 93.36 | 105.6 | met (extracted core) |
-| phase_margin | ≥ 60 | deg | 74.31 | 79.58 | 67.91 | met (extracted core) |
-| supply_current | ≤ 400 | uA | 294.8 |  |  | met (extracted core) |
+| offset | ≤ 3 | mV | 0.286 | 0.4226 | 0.4937 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.5145 to 4.993 | 0.296 to 4.897 | 0.489 to 4.955 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.7019 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.7019 | 0.689 | 0.7295 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.591 to 10.18 | 8.267 to 9.971 | 8.987 to 10.52 | reported (extracted core) |
+| noise | ≤ 120 | uV | 98.63 | 94.35 | 105.6 | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.02 | 77.48 | 67.63 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 296.8 |  |  | met (extracted core) |
 | startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
-| gate_stress | ≥ 0 | mV | 46.24 | 30.25 | 57.47 | met (extracted core) |
-| model_agreement | ≤ 0.05 | mV | 0.003077 | 0.002622 | 0.02791 | met (model and extracted core) |
-| thd_model | ≤ -72 | dBc | -85.79 | -79.96 | -86.05 | stretch, met (model) |
+| gate_stress | ≥ 0 | mV | 47.44 | 31.88 | 58.18 | met (extracted core) |
+| model_agreement | ≤ 0.05 | mV | 0.002433 | 0.003961 | 0.01217 | met (model and extracted core) |
+| thd_model | ≤ -72 | dBc | -86.7 | -80.32 | -86.09 | stretch, met (model) |
 | logic_failures | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | logic_unknowns | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | flow_setup_slow | ≥ 0 | ns | 4.159 |  |  | met (OpenROAD flow) |
@@ -73,15 +73,17 @@ in the specification check and 260 s in the faults, while one other job shared t
 | flow_hold_fast | ≥ 0 | ns | 0.217 |  |  | met (OpenROAD flow) |
 | flow_violations | ≤ 0 |  | 0 |  |  | met (OpenROAD flow) |
 | startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
-| powerup_stress | ≥ 0 | mV | 14.2 | 12.61 | 19.56 | met (extracted core) |
-| park_margin | ≥ 45 | deg | 70.9 | 66.56 | 63.21 | met (extracted core) |
-| loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
-| noise_operating_point | ≤ 10 | mV | 0.6019 | 0.6017 | 0.6019 | met (extracted core) |
-| model_settling | ≤ 0.2 | mV | 0.04635 | 0.007203 | 0.05484 | met (model and extracted core) |
-| edge_charge | ≤ 0.1 | pC | 0.0928 | 0.09486 | 0.09799 | met (extracted core) |
-| ron_swing | ≤ 30 | ohm | 14.53 | 29.17 | 15.97 | met (model and extracted core) |
-| phase_gap | ≥ 1 | ns | 3.822 | 7.08 | 2.502 | met (extracted core) |
-| junction_forward | ≤ 0.3 | V | 0.5168 | 0.6736 | 0.3922 | missed (extracted core) |
+| powerup_stress | ≥ 0 | mV | 18.37 | 16.34 | 24.23 | met (extracted core) |
+| park_margin | ≥ 45 | deg | 70.91 | 66.74 | 63.23 | met (extracted core) |
+| loop_operating_point | ≤ 10 | mV | 0.2209 | 0.2451 | 0.5748 | met (extracted core) |
+| noise_operating_point | ≤ 10 | mV | 0.3786 | 0.3785 | 0.3786 | met (extracted core) |
+| model_settling | ≤ 0.2 | mV | 0.04638 | 0.009573 | 0.05485 | met (model and extracted core) |
+| edge_charge | ≤ 0.1 | pC | 0.07456 | 0.07459 | 0.08067 | met (extracted core) |
+| ron_swing | ≤ 30 | ohm | 13.55 | 28.2 | 14.96 | met (model and extracted core) |
+| thd_target | ≤ -80 | dBc | -88.36 | -86.71 | -88.73 | met (extracted core) |
+| phase_gap | ≥ 1 | ns | 3.677 | 6.72 | 2.425 | met (extracted core) |
+| junction_forward | ≤ 0.3 | V | 0.2205 | 0.2543 | 0.2484 | met (extracted core) |
+| junction_forward_slow | ≤ 0.3 | V | 0.1611 | 0.1703 | 0.02773 | met (extracted core) |
 
 The noise figure is an estimate from .noise in hold plus the noise of the charge that S2 leaves on the plate in
 track, since ngspice has no periodic noise analysis and its devices are silent in transient. It is the worst of
@@ -89,20 +91,17 @@ trim codes 0, +15 and −15, and code −15 is the noisiest at every corner. The
 mismatch samples at each corner, each trimmed once at 27 °C and 1.8 V with its own draw, and the step and span are
 those of the held output.
 
-The input switch was reworked in this run. S1 sits in an isolated p-well whose body follows the bottom plate of the
-boost capacitor, the bottom plate reaches vin through a transmission gate that is never on while Mbottom holds the
-plate at vss, and the boosted nodes are drawn as short bars. THD on the extracted core went from −81.1, −70.0 and
-−83.7 dBc to −89.0, −77.3 and −89.3 dBc at tt, ss_cold and ff_hot, and the Ron swing of the model fit from 37.9 Ω at
-tt to 14.5 Ω (29.2 Ω at ss_cold). The charge drawn from the source after a clock edge fell from 2.0 pC at tt and
-3.5 pC at ss_cold (a hold start at 1.2 V, kick bench on the extracted core of commit ac25b75) to at most 0.098 pC,
-now at a track start, where the bottom plate and its parasitics are lifted to vin. thd_model now meets its stretch
-limit at every corner (−80.0 dBc at ss_cold). THD at ss_cold misses the rework's −80 dBc design target, with its
-three attempts in doc/failures/thd_ss_cold_target.md.
+S2 and the power-up of S1's well were reworked in this run. S2's gate is lifted to about vcm + 0.88·vddl in track,
+which took THD at ss_cold from −77.3 dBc (CI run of commit 2da6514) to −86.7 dBc, and the project row thd_target now
+holds −80 dBc at every corner. The junction of S1's isolated p-well to its deep n-well is simulated in every bench,
+and the charge drawn from the source at a track start was brought from 0.106 pC with that junction to 0.081 pC at
+ff_hot by returning Csteer to the bottom plate and moving the bottom plate's track beside vin. The power-up hold
+keeps the well's junctions at most 0.254 V forward on a 100 ns ramp and 0.170 V on a 20 µs ramp. The model's THD
+reads 6.4 dB worse than the transistors' at ss_cold (−80.3 against −86.7 dBc), which stands in signoff/pending.
 
-The worst gate stress of the macro is in the drawn core: Mrest of the bootstrap at a hold start, 30.3 mV inside the
-supply at ss_cold, and 46.2 mV and 57.5 mV at tt and ff_hot. signoff/ebesh_core.toml passed DRC, LVS and its
-coupling row (0.0045 fF at tt, 0.040 fF at ss_cold and 0.0028 fF at ff_hot against 0.12 fF), and its planted layout
-fault read 0.227 fF.
+The worst gate stress of the macro is in the drawn core: Mrest of the bootstrap, 31.9 mV inside the
+supply at ss_cold, and 47.4 mV and 58.2 mV at tt and ff_hot. signoff/ebesh_core.toml passed DRC, LVS and its
+coupling row, and its planted layout fault was caught.
 
 doc/datasheet.md is the macro's reference manual, with the datasheet's curves in doc/datasheet/, drawn by `make
 datasheet` from the same run. doc/crossings.md gives the four crossings of the ranges, on the schematic and on the
@@ -220,32 +219,33 @@ signoff/ebesh_core.toml and signoff/ebesh.toml, and prints signoff/pending and t
 
 Each bench is a plain ngspice deck in benches/ or a command of ebesh/, model/, tb/ or flow/, run by signoff at the
 corners of its rows. A deck runs as it is with `signoff sim signoff/ebesh.toml BENCH --corner tt`. The times are the
-sums of the runs in the CI run of commit 2da6514 on 8 cores, from the run folders of that run (`python3 -m
-ebesh.times`). The whole `.ci/run` took 1459 s, 1176 s of it in the specification check of signoff/ebesh.toml and
-260 s in its three planted faults, while one other job shared the machine. core_coupling keeps its time from the
+sums of the runs in the CI run of commit 63a2719 on 8 cores, from the run folders of that run (`python3 -m
+ebesh.times`). The whole `.ci/run` took 1966 s, 1632 s of it in the specification check of signoff/ebesh.toml and
+301 s in its three planted faults, while a crossings run shared the machine for part of it. core_coupling keeps its time from the
 CI run of commit aca3541.
 
 | bench | form | measures | runs | time, s |
 |---|---|---|---|---|
-| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 57 |
-| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 148 |
-| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 336 |
-| feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 13 |
-| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 5184 |
-| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate, worst of trim codes 0, +15 and −15 | 3 | 25 |
-| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 103 |
-| model_settle | command | model parameters fitted from the sampling network, the op-amp in the hold configuration and the offset of every code, then the model's and the transistors' settling error on the step row | 3 | 357 |
-| model_thd | command | the same fits, then the model on a 1024-point record of 497 cycles at 2 MS/s | 3 | 274 |
-| logic | command | Icarus bench of ebesh_ctrl around the model, and the reset test | 1 | 2 |
-| flow | command | stock OpenROAD flow of ebesh_ctrl on sky130hd, OpenSTA at the slow and fast Liberty corners with a 5 % derate, routing and antenna violations | 1 | 77 |
+| function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 83 |
+| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 233 |
+| thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 512 |
+| feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 18 |
+| trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 7019 |
+| noise | deck | .noise of the hold copy at 105 °C, plus the track noise of the charge that S2 leaves on the plate, worst of trim codes 0, +15 and −15 | 3 | 35 |
+| loop | deck | hold-loop gain by Tian's method over held levels 0.4 to 1.2 V, park-loop gain, tail Vds | 3 | 343 |
+| model_settle | command | model parameters fitted from the sampling network, the op-amp in the hold configuration and the offset of every code, then the model's and the transistors' settling error on the step row | 3 | 530 |
+| model_thd | command | the same fits, then the model on a 1024-point record of 497 cycles at 2 MS/s | 3 | 383 |
+| logic | command | Icarus bench of ebesh_ctrl around the model, and the reset test | 1 | 3 |
+| flow | command | stock OpenROAD flow of ebesh_ctrl on sky130hd, OpenSTA at the slow and fast Liberty corners with a 5 % derate, routing and antenna violations | 1 | 87 |
 | core_coupling | deck | the core alone in hold, coupling from vin to x (signoff/ebesh_core.toml) | 3 | 1 |
-| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 7 |
-| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 131 |
-| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 259 |
-| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 942 |
-| kick | deck | three copies at DC inputs of 0.4, 0.8 and 1.2 V, charge drawn through each 1 kΩ over the 30 ns after a track start and a hold start, 20 ps steps around them | 3 | 190 |
-| well | deck | power-up ramp with the input rising to 1.2 V, then 0.8 V steps and the tone, largest forward voltage of each junction of S1's isolated p-well | 3 | 280 |
-| phases | deck | five periods of the whole macro, each interval of the phase timing table in the fifth | 3 | 50 |
+| supply | deck | mean vdd current over 8 periods of the tone, reference current included | 1 | 11 |
+| startup | deck | supply ramp, vcm and the reference 9 ns behind it, clock at its end, time to the first held value within 0.2 mV of the final | 4 | 207 |
+| stress | command | largest gate-to-source or gate-to-drain voltage of every MOS through 0.8 V steps and the tone, 20 ps steps from 1 ns before to 25 ns after each clock edge | 3 | 372 |
+| powerup | command | the same stress from the startup deck's ramps through 20 periods, against the supply at each instant | 3 | 1243 |
+| kick | deck | three copies at DC inputs of 0.4, 0.8 and 1.2 V from a clock that starts high, charge drawn through each 1 kΩ over the 30 ns after a track start and a hold start, 20 ps steps around them, and the bias of the 1.2 V copy's well junction | 3 | 284 |
+| well | deck | power-up ramp with the input rising to 1.2 V, then 0.8 V steps and the tone, largest forward voltage of each junction of S1's isolated p-well | 3 | 370 |
+| well_slow | deck | the same junctions over a 20 µs supply ramp with the input rising with it and the first two periods, 5 ns steps in the ramp | 3 | 79 |
+| phases | deck | five periods of the whole macro, each interval of the phase timing table in the fifth | 3 | 71 |
 
 The loop and noise benches take the hold state's operating point through a noiseless 10 MΩ from vout to inn in
 series with the held level less vcm, since x and inn have no DC path of their own. Each prints the held output's

@@ -97,3 +97,21 @@ fast_slow_passives at a track start with a 1.2 V input, over the 0.1 pC of the e
 three corners of the configuration. That crossing pairs the highest supply, which sets the charge that lifts the
 bottom plate to vin, with high capacitors, so the same charge is larger there. Both misses are recorded here and not
 mended, since no corner of the configuration can express those crossings as a row.
+
+## Extracted core after the S2 and power-up rework
+
+The kick, thd and stress benches at the two crossings that missed a design target above, on the circuit of commit
+63a2719 (S2 on a lifted gate, the well junction simulated beside the core, Csteer on the bottom plate, the power-up
+hold of S1's well), with `signoff sim crossings/ebesh_crossings.toml kick thd stress --corner
+fast_slow_passives,slow_fast_passives`, the core extracted and the other blocks as schematics. The figures are those
+that the run printed. The other crossings and benches were not rerun on this circuit.
+
+| row | limit | unit | slow_fast_passives | fast_slow_passives | status |
+|---|---|---|---|---|---|
+| thd | ≤ -66 | dBc | -86.51 | -88.31 | met (extracted core) |
+| gate_stress | ≥ 0 | mV | 30.28 | 58.95 | met (extracted core) |
+| edge_charge | ≤ 0.1 | pC | 0.0765 | 0.0809 | met (extracted core) |
+
+The charge of a track start at fast_slow_passives fell from 0.107 pC to 0.081 pC with the well junction now in the
+simulation, and the gate stress at slow_fast_passives reaches the 30 mV design target (30.3 mV). THD at
+slow_fast_passives is −86.5 dBc against −80.2 dBc before the S2 rework.

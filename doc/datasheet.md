@@ -47,7 +47,7 @@ ebesh_bootsw, ebesh_switches and ebesh_capsamp are drawn as one cell, ebesh_core
 | switch | between | closed | device |
 |---|---|---|---|
 | S1 | vin and a | track (p1) | bootstrapped nfet_01v8 in an isolated p-well |
-| S2 | x and vcm | track, opens first (p1e) | nfet_01v8_lvt |
+| S2 | x and vcm | track, opens first (p1e) | nfet_01v8_lvt, gate lifted to about vcm + 0.88·vddl in track |
 | S3 | vout and inn | track (p1) | nfet_01v8_lvt |
 | S4 | a and vout | hold (p2, p2b) | transmission gate of lvt devices |
 | S5 | x and inn | hold (p2) | nfet_01v8_lvt |
@@ -89,6 +89,24 @@ boost capacitor's bottom plate and reach only S1, Mfollow, Mguard, Mtop and Mcha
 net that stays put in track takes part of the boost charge and makes the overdrive fall as vin rises, so it is kept
 small. The charge that the macro draws from its source at each clock edge is given in Input charge.
 
+S2 carries the tracking current Cs·dvin/dt in track. On a gate at vdd, with its source at vcm and its body at vss,
+it had about 0.1 V of overdrive at ss_cold, and its resistance, rising with that current, set the second harmonic
+there. The phase generator now lifts p1e: a 14 × 14 µm MIM charges to vddl in hold, and in track its bottom plate
+is switched to vcm while its top plate drives p1e, which reaches about 2.1 V at ss_cold and 2.25 V at ff_hot and
+rests at vss in hold. S2 (10 µm) is then about 123 Ω at ss_cold, and S5 (3.85 µm) balances its charge so that the
+pedestal moves less than 0.1 mV between corners.
+
+While the supply ramps, the inner-rail logic is not up and drives neither the input gate nor Mbottom. Mlift, a
+0.42/20 µm lvt p-fet from vddl, and Cenb to vdd hold the input gate's p-fet off, and Mkeep holds the bottom plate at
+vss while the start node is high. Mstart and Cstart hold start high until half the supply, from the joint of Rmid,
+turns Mready on, which is after the logic is up at every corner. Without them the well of S1 followed vin while node
+a stayed low, and its junction to a was forward-biased by 0.67 V at ss_cold.
+
+Magic extracts no well junctions, so the junction of S1's p-well to its deep n-well (14.72 µm² and 15.62 µm of
+edge, about 11.6 fF at zero bias) is added beside the extracted core in every simulation, through the core's port
+well. It uses the kit's pw2dn card without its series resistance, whose internal node put solver noise on the
+bottom plate.
+
 ### Phase timing
 
 The table gives the phase edges of the macro as built, measured at half the supply by the phases bench in one
@@ -96,23 +114,23 @@ transient of the whole macro at each corner, with clk from a source with 1 ns ed
 those of the fifth period, after four periods in which the inner rails of the phase generator settle, and the step
 is held to 20 ps or less from 1 ns before each clock edge to 20 ns after it. The least of the two gaps is the row
 phase_gap, which must be at least 1 ns. `make datasheet` writes the table from the bench's figures in the run
-folder of `make signoff`. The present figures come from the phases bench in the CI run of commit 2da6514 on
-2026-12-23 (`.ci/run` in a fresh clone, extracted core).
+folder of `make signoff`. The present figures come from the phases bench in the CI run of commit 63a2719 on
+2026-12-24 (`.ci/run` in a fresh clone, extracted core).
 
 | interval | tt, ns | ss_cold, ns | ff_hot, ns |
 |---|---|---|---|
-| clk falls to p1e falls (sampling instant) | 1.40 | 2.66 | 0.96 |
-| p1e falls to p1 falls | 1.77 | 3.45 | 1.12 |
-| p1 falls to p2 rises (gap) | 4.21 | 8.09 | 2.67 |
-| clk rises to p2 falls | 1.65 | 3.08 | 1.12 |
-| p2 falls to p1e rises (gap) | 3.82 | 7.08 | 2.50 |
-| p1e rises to p1 rises | 0.42 | 0.76 | 0.31 |
-| p1 high (track) | 247.28 | 245.18 | 248.15 |
-| p2 high (hold) | 244.27 | 238.89 | 246.38 |
+| clk falls to p1e falls (sampling instant) | 1.84 | 3.50 | 1.25 |
+| p1e falls to p1 falls | 1.54 | 3.23 | 0.94 |
+| p1 falls to p2 rises (gap) | 4.54 | 8.72 | 2.87 |
+| clk rises to p2 falls | 1.63 | 3.06 | 1.11 |
+| p2 falls to p1e rises (gap) | 3.68 | 6.72 | 2.42 |
+| p1e rises to p1 rises | 0.56 | 1.10 | 0.39 |
+| p1 high (track) | 247.50 | 245.85 | 248.25 |
+| p2 high (hold) | 243.72 | 237.60 | 246.06 |
 
 The gaps come from res_high_po and MIM delays, and p1 falls after p1e through a delay of the same kind. The phase
-logic runs between inner rails a little inside the supply, made by res_high_po dividers. The drivers of p1, p1b, p1e
-and p2b swing from rail to rail, and p2 rests at the inner low rail.
+logic runs between inner rails a little inside the supply, made by res_high_po dividers. The drivers of p1, p1b and p2b
+swing from rail to rail, p2 rests at the inner low rail, and p1e swings from vss to about vcm + 0.88·vddl.
 
 ## Pins
 
@@ -150,37 +168,36 @@ The macro is verified at three corners, and the trim bench draws 30 fixed-seed m
 
 ## Electrical characteristics
 
-The table gives the worst figure of each row at each corner in the CI run of commit 2da6514 on 2026-12-23 (`.ci/run`
+The table gives the worst figure of each row at each corner in the CI run of commit 63a2719 on 2026-12-24 (`.ci/run`
 in a fresh clone), written by `make results` from that run's folder. A reported row gives the range over its runs, and
 the trim rows are the worst of 30 fixed-seed mismatch samples at each corner. "Extracted core" means the Magic
-extraction of ebesh_core with coupling capacitance, simulated together with the schematics of the phase generator,
-op-amp, trim DAC and bias, which carry junction areas and estimated wire loads. Every analog bench of the run
-simulates it. The model rows use parameters fitted in the same run at the same corner, and model_agreement compares
-the model with the extracted core. The last ten rows are the project's own. Every row held its limit except
-junction_forward, which misses during the supply ramp (see Input charge and What is not covered) and stands on the
-list of open items, so the run ended SIGNOFF OPEN. The three planted faults were caught, and the core's own
-configuration (DRC, LVS and the coupling row) ended SIGNOFF PASS.
+extraction of ebesh_core with coupling capacitance and the junction of S1's isolated p-well added beside it,
+simulated together with the schematics of the phase generator, op-amp, trim DAC and bias, which carry junction areas
+and estimated wire loads. Every analog bench of the run simulates it. The model rows use parameters fitted in the
+same run at the same corner, and model_agreement compares the model with the extracted core. The rows from
+startup_low_supply down are the project's own. Every row held its limit, and the core's own configuration (DRC, LVS
+and the coupling row) ended SIGNOFF PASS.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt | ≤ 2 | mV | 0.2372 |  |  | met (extracted core) |
-| function | ≤ 2 | mV | 0.2372 | 0.2533 | 0.2968 | met (extracted core) |
-| settling | ≤ 0.2 | mV | 0.04943 | 0.004581 | 0.02692 | met (extracted core) |
-| gain_error | reported | % | -0.073 | -0.06785 | -0.08827 | reported (extracted core) |
-| thd | ≤ -66 | dBc | -88.98 | -77.27 | -89.29 | met (extracted core) |
+| function_tt | ≤ 2 | mV | 0.2778 |  |  | met (extracted core) |
+| function | ≤ 2 | mV | 0.2778 | 0.2679 | 0.3463 | met (extracted core) |
+| settling | ≤ 0.2 | mV | 0.04394 | 0.01353 | 0.04268 | met (extracted core) |
+| gain_error | reported | % | -0.08235 | -0.0769 | -0.1005 | reported (extracted core) |
+| thd | ≤ -66 | dBc | -88.36 | -86.71 | -88.73 | met (extracted core) |
 | feedthrough | ≤ -72 | dB |  |  | -109.6 | met (extracted core) |
-| offset | ≤ 3 | mV | 0.3221 | 0.625 | 0.8566 | met (extracted core) |
-| offset_untrimmed | reported | mV | 0.6796 to 5.001 | 0.6866 to 5.171 | 0.3859 to 4.531 | reported (extracted core) |
-| trim_step | ≤ 0.8 | mV | 0.7316 |  |  | met (extracted core) |
-| trim_step_corners | ≤ 0.8 | mV | 0.7316 | 0.7219 | 0.7561 | stretch, met (extracted core) |
-| trim_span | reported | mV | 8.111 to 10.39 | 7.716 to 10.16 | 8.551 to 10.73 | reported (extracted core) |
-| noise | ≤ 120 | uV | 98.49 | 93.36 | 105.6 | met (extracted core) |
-| phase_margin | ≥ 60 | deg | 74.31 | 79.58 | 67.91 | met (extracted core) |
-| supply_current | ≤ 400 | uA | 294.8 |  |  | met (extracted core) |
+| offset | ≤ 3 | mV | 0.286 | 0.4226 | 0.4937 | met (extracted core) |
+| offset_untrimmed | reported | mV | 0.5145 to 4.993 | 0.296 to 4.897 | 0.489 to 4.955 | reported (extracted core) |
+| trim_step | ≤ 0.8 | mV | 0.7019 |  |  | met (extracted core) |
+| trim_step_corners | ≤ 0.8 | mV | 0.7019 | 0.689 | 0.7295 | stretch, met (extracted core) |
+| trim_span | reported | mV | 8.591 to 10.18 | 8.267 to 9.971 | 8.987 to 10.52 | reported (extracted core) |
+| noise | ≤ 120 | uV | 98.63 | 94.35 | 105.6 | met (extracted core) |
+| phase_margin | ≥ 60 | deg | 74.02 | 77.48 | 67.63 | met (extracted core) |
+| supply_current | ≤ 400 | uA | 296.8 |  |  | met (extracted core) |
 | startup | ≤ 5 | us | 1.597 | 2.097 | 1.597 | met (extracted core) |
-| gate_stress | ≥ 0 | mV | 46.24 | 30.25 | 57.47 | met (extracted core) |
-| model_agreement | ≤ 0.05 | mV | 0.003077 | 0.002622 | 0.02791 | met (model and extracted core) |
-| thd_model | ≤ -72 | dBc | -85.79 | -79.96 | -86.05 | stretch, met (model) |
+| gate_stress | ≥ 0 | mV | 47.44 | 31.88 | 58.18 | met (extracted core) |
+| model_agreement | ≤ 0.05 | mV | 0.002433 | 0.003961 | 0.01217 | met (model and extracted core) |
+| thd_model | ≤ -72 | dBc | -86.7 | -80.32 | -86.09 | stretch, met (model) |
 | logic_failures | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | logic_unknowns | ≤ 0 |  | 0 |  |  | met (Icarus) |
 | flow_setup_slow | ≥ 0 | ns | 4.159 |  |  | met (OpenROAD flow) |
@@ -189,22 +206,33 @@ configuration (DRC, LVS and the coupling row) ended SIGNOFF PASS.
 | flow_hold_fast | ≥ 0 | ns | 0.217 |  |  | met (OpenROAD flow) |
 | flow_violations | ≤ 0 |  | 0 |  |  | met (OpenROAD flow) |
 | startup_low_supply | ≤ 5 | us |  |  | 1.597 | met (extracted core) |
-| powerup_stress | ≥ 0 | mV | 14.2 | 12.61 | 19.56 | met (extracted core) |
-| park_margin | ≥ 45 | deg | 70.9 | 66.56 | 63.21 | met (extracted core) |
-| loop_operating_point | ≤ 10 | mV | 0.253 | 0.2771 | 0.7977 | met (extracted core) |
-| noise_operating_point | ≤ 10 | mV | 0.6019 | 0.6017 | 0.6019 | met (extracted core) |
-| model_settling | ≤ 0.2 | mV | 0.04635 | 0.007203 | 0.05484 | met (model and extracted core) |
-| edge_charge | ≤ 0.1 | pC | 0.0928 | 0.09486 | 0.09799 | met (extracted core) |
-| ron_swing | ≤ 30 | ohm | 14.53 | 29.17 | 15.97 | met (model and extracted core) |
-| phase_gap | ≥ 1 | ns | 3.822 | 7.08 | 2.502 | met (extracted core) |
-| junction_forward | ≤ 0.3 | V | 0.5168 | 0.6736 | 0.3922 | missed (extracted core) |
+| powerup_stress | ≥ 0 | mV | 18.37 | 16.34 | 24.23 | met (extracted core) |
+| park_margin | ≥ 45 | deg | 70.91 | 66.74 | 63.23 | met (extracted core) |
+| loop_operating_point | ≤ 10 | mV | 0.2209 | 0.2451 | 0.5748 | met (extracted core) |
+| noise_operating_point | ≤ 10 | mV | 0.3786 | 0.3785 | 0.3786 | met (extracted core) |
+| model_settling | ≤ 0.2 | mV | 0.04638 | 0.009573 | 0.05485 | met (model and extracted core) |
+| edge_charge | ≤ 0.1 | pC | 0.07456 | 0.07459 | 0.08067 | met (extracted core) |
+| ron_swing | ≤ 30 | ohm | 13.55 | 28.2 | 14.96 | met (model and extracted core) |
+| thd_target | ≤ -80 | dBc | -88.36 | -86.71 | -88.73 | met (extracted core) |
+| phase_gap | ≥ 1 | ns | 3.677 | 6.72 | 2.425 | met (extracted core) |
+| junction_forward | ≤ 0.3 | V | 0.2205 | 0.2543 | 0.2484 | met (extracted core) |
+| junction_forward_slow | ≤ 0.3 | V | 0.1611 | 0.1703 | 0.02773 | met (extracted core) |
 
 The noise row is an estimate from .noise and kT/C, taken at the worst of trim codes 0, +15 and −15 (see Noise). THD is
-−89.0 dBc at tt and −89.3 dBc at ff_hot. At ss_cold it is −77.3 dBc with HD2 dominant (−77.4 dBc), 11 dB inside the
-limit but short of the −80 dBc that the input switch was designed for. The model, whose track time constant and
-pedestal are fitted from the extracted sampling network at five levels, gives −80.0 dBc there, so the fitted
-on-resistance and pedestal do not account for the difference. Its source has not been found (design failure note THD
-at ss_cold short of the design target).
+−88.4, −86.7 and −88.7 dBc at tt, ss_cold and ff_hot, with HD2 dominant (−89.0, −87.8 and −89.1 dBc), and the
+project row thd_target holds it to −80 dBc at every corner. The model's THD on its 1024-point record is given beside
+the transistors' in the table below (thd and model_thd benches, same run).
+
+| corner | transistors, dBc | model, dBc | model less transistors, dB |
+|---|---|---|---|
+| tt | −88.4 | −86.7 | 1.7 |
+| ss_cold | −86.7 | −80.3 | 6.4 |
+| ff_hot | −88.7 | −86.1 | 2.6 |
+
+At ss_cold the model reads worse than the transistors. Its track time constant is a table over five input levels,
+and a bump of the fitted on-resistance near vcm, from the input gate's slower tail there, gives it HD3. The term in
+the square of the input slope, which S2 set before its rework, is 0.4 µV at the tone's peak slope in a fit of the
+plate against dvin/dt at ss_cold, so it was not added to the model.
 
 ![held spectrum at the worst corner](datasheet/held_spectrum_worst.png)
 
@@ -220,39 +248,44 @@ core, same run as the table).
 
 The kick bench runs three copies of the macro from one 2 MHz clock, with vin of each held at 0.4, 0.8 or 1.2 V through
 its own 1 kΩ source, and integrates the magnitude of the current in each source resistor over the 30 ns after the
-track start and the hold start of the fourth period. The row edge_charge takes the worst level and edge, which must be
-at most 0.1 pC. The figures are from the kick bench in the CI run of commit 2da6514 (extracted core).
+track start and the hold start of the fourth period. The clock starts high, so that every node of the macro starts
+from a track state. The row edge_charge takes the worst level and edge, which must be at most 0.1 pC. The figures are
+from the kick bench in the CI run of commit 63a2719 (extracted core with the well junction).
 
 | corner | edge | 0.4 V, pC | 0.8 V, pC | 1.2 V, pC |
 |---|---|---|---|---|
-| tt | track start | 0.0346 | 0.0654 | 0.0928 |
-| tt | hold start | 0.0360 | 0.0376 | 0.0434 |
-| ss_cold | track start | 0.0354 | 0.0608 | 0.0949 |
-| ss_cold | hold start | 0.0329 | 0.0339 | 0.0426 |
-| ff_hot | track start | 0.0316 | 0.0675 | 0.0980 |
-| ff_hot | hold start | 0.0385 | 0.0418 | 0.0450 |
+| tt | track start | 0.0276 | 0.0524 | 0.0746 |
+| tt | hold start | 0.0319 | 0.0328 | 0.0397 |
+| ss_cold | track start | 0.0290 | 0.0483 | 0.0746 |
+| ss_cold | hold start | 0.0292 | 0.0306 | 0.0414 |
+| ff_hot | track start | 0.0250 | 0.0550 | 0.0807 |
+| ff_hot | hold start | 0.0346 | 0.0376 | 0.0405 |
 
 At a track start the source lifts the bottom plate, the isolated well and their parasitics from vss to vin, so the
-charge grows with the input level. At a hold start it is mostly the channel charge of S1 and of the input gate. The
-junction between the isolated p-well and its deep n-well is not in the extraction, and the charge it would add is
-given in What is not covered.
+charge grows with the input level. Csteer returns to the bottom plate, which steer follows in track, and the bottom
+plate's track runs beside vin, so neither is charged from the source. At a hold start the charge is mostly the
+channel charge of S1 and of the input gate. The bench prints the bias of the 1.2 V copy's well junction, −0.60,
+−0.40 and −0.75 V in track and −1.80, −1.60 and −1.95 V in hold at tt, ss_cold and ff_hot, which shows it connected.
 
 The well bench checks the junctions of the isolated p-well. It ramps the supply, vcm and the bias over 100 ns as the
 power-up stress bench does, with vin rising with the supply to 1.2 V and the clock starting at the end of the ramp,
-then applies 0.8 V steps mid-hold and a full-scale tone from vcm. The table gives the largest forward voltage, p side
-less n side, of each junction over the whole run (well bench, CI run of commit 2da6514, extracted core). The row
-junction_forward takes the largest of the four, which must be at most 0.3 V.
+then applies 0.8 V steps mid-hold and a full-scale tone from vcm. The well_slow bench ramps the supply over 20 µs
+with the input rising with it and runs the first two periods. The table gives the largest forward voltage, p side
+less n side, of each junction over each run (well and well_slow benches, CI run of commit 63a2719, extracted core).
+The rows junction_forward and junction_forward_slow take the largest of the four, which must be at most 0.3 V.
 
-| junction | tt, V | ss_cold, V | ff_hot, V | when |
+| junction | ramp | tt, V | ss_cold, V | ff_hot, V |
 |---|---|---|---|---|
-| well to a (drain of S1) | 0.517 | 0.674 | 0.392 | in the 100 ns supply ramp (at 76, 100 and 56 ns) |
-| well to vin (source of S1) | 0.018 | 0.023 | 0.016 | at a hold start |
-| well to deep n-well (vdd) | 0.002 | 0.002 | 0.003 | at 1 ns, before the supply rises |
-| substrate (vss) to deep n-well | 0 | 0 | 0 | |
+| well to a (drain of S1) | 100 ns | 0.220 | 0.254 | 0.248 |
+| well to vin (source of S1) | 100 ns | 0.017 | 0.016 | 0.009 |
+| well to deep n-well (vdd) | 100 ns | 0.002 | 0.002 | 0.003 |
+| well to a (drain of S1) | 20 µs | 0.161 | 0.170 | 0.028 |
+| well to vin (source of S1) | 20 µs | 0.016 | 0.014 | 0.008 |
+| well to deep n-well (vdd) | 20 µs | 0.000 | 0.000 | 0.000 |
 
-The drain junction is forward-biased in the ramp, while the input gate's p-fet, which the logic cannot yet hold
-off, lets the well follow vin and S1, with no boost yet, leaves a on Cs far below vin (see What is not covered). The two junctions of the deep n-well are
-read from node voltages, since the extraction holds no device for them.
+The substrate to deep n-well junction reads 0 V in every run. The drain junction's largest bias comes in the ramp,
+while the power-up hold keeps the input gate's p-fet off and the bottom plate at vss. One 1 ms ramp at ss_cold, run
+by hand while designing, gave 0.176 V.
 
 ## Offset trim
 
@@ -481,20 +514,15 @@ rework's in its own section, are given in [Crossings of the ranges](crossings.md
 
 ## What is not covered
 
-- The isolated p-well of S1 is forward-biased during power-up, by up to 0.674 V at ss_cold on its junction to a (see
-  Input charge), so the row junction_forward misses its 0.3 V and stands on the list of open items. While the supply
-  is below about 1.3 V the inner-rail logic cannot hold its outputs at the rails, so Mbottom is off and the input
-  gate's p-fet, whose source is vin, conducts. The well follows vin while S1, whose boost capacitor is still empty,
-  leaves a on Cs. Two attempts that changed the logic (the input gate or clear waiting for the boosted gate) left
-  0.667 to 0.669 V at ss_cold (well bench, extracted core, runs made while designing). A mend needs the p-fet held off
-  by a node that is high from the start of the ramp. Runs made while designing, on a slightly earlier bootstrap, kept
-  the well within 0.033 V of zero bias at every later edge (design failure note S1's well forward-biased during the
-  supply ramp).
-- The extraction holds no junction from S1's isolated p-well to its deep n-well, about 11 fF at zero bias by the
-  kit's model, so the kick bench leaves out its charge, about 0.01 pC at a track start at 1.2 V. With it the worst
-  corner, ff_hot at 0.098 pC, would reach or just pass the 0.1 pC of the edge_charge row.
-- At the crossings, the kick bench draws 0.107 pC at fast_slow_passives against the 0.1 pC of edge_charge, and the
-  gate stress margin at slow_fast_passives is 28.4 mV against the 30 mV design target (see Crossings).
+- No bench runs the clock into track while the start node of the power-up hold is still high in a slow supply ramp.
+  Mkeep would then join vin to vss through its 0.42/2 µm channel until half the supply turns Mready on.
+- In one kick run at ff_hot on an earlier core the boost capacitor's top plate dipped to about 1.24 V, below vddl, at
+  a hold start, which forward-biases the vddl side of Mcharge and Mpull into the top well. This was not checked on
+  the present core.
+- The model reads 6.4 dB worse than the transistors at ss_cold (see Electrical characteristics).
+- The tables of fitted model parameters, of the sampling switch's fitted on-resistance and of the noise parts are
+  from the CI run of commit 2da6514, before S2's gate was lifted and the well junction was simulated, and were not
+  rewritten from the run of the Electrical characteristics.
 - Only the core of S1, the switches and Cs is drawn. The phase generator, op-amp, trim DAC and bias are simulated as
   schematics with junction areas and estimated wire loads, and ebesh_ctrl is routed by the flow but not placed
   beside the macro.
@@ -503,5 +531,6 @@ rework's in its own section, are given in [Crossings of the ranges](crossings.md
   0.13 pF MIM to vdd, which couples supply ripple into the trim current.
 - The model has no noise, droop, supply or temperature dependence beyond that of its fitted parameters, and its
   parameters are fitted at the three corners only.
-- The trim, power-up, well and phases benches were not run at the four crossings, and the settle, feedthrough, loop,
-  noise, supply and startup benches were run there only on the circuit before the input switch rework.
+- On the present circuit only the kick, thd and stress benches were run at two crossings (see Crossings). The trim,
+  power-up, well and phases benches were not run at the crossings, and the settle, feedthrough, loop, noise, supply
+  and startup benches were run there only on the circuit before the input switch rework.
