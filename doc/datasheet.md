@@ -158,7 +158,7 @@ swing from rail to rail, p2 rests at the inner low rail, and p1e swings from vss
 | load at vout | | 4 | | pF |
 | clock frequency | | 2 | | MHz |
 
-The macro is verified at three corners, and the trim bench draws 30 fixed-seed mismatch samples at each of them.
+The macro is simulated at three corners, and the trim bench draws 30 fixed-seed mismatch samples at each of them.
 
 | corner | devices | resistors and capacitors | vdd | temperature |
 |---|---|---|---|---|
