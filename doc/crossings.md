@@ -115,3 +115,8 @@ that the run printed. The other crossings and benches were not rerun on this cir
 The charge of a track start at fast_slow_passives fell from 0.107 pC to 0.081 pC with the well junction now in the
 simulation, and the gate stress at slow_fast_passives reaches the 30 mV design target (30.3 mV). THD at
 slow_fast_passives is −86.5 dBc against −80.2 dBc before the S2 rework.
+
+The thd bench was then run at the other two crossings on commit 5e8670e, whose circuit is that of 63a2719, with
+`signoff sim crossings/ebesh_crossings.toml thd --corner slow_cold_high,fast_hot_low`: −90.2 dBc at slow_cold_high
+and −87.0 dBc at fast_hot_low, with HD2 dominant. THD therefore holds the −76 dBc design target at all four
+crossings, with the least margin at slow_fast_passives.
