@@ -221,6 +221,12 @@ the bench or test that covers each case now, or says that the part is not built 
        reads worse than the transistors at ss_cold, from HD3 of its level table, and the slope term the plate
        fit gives is 0.4 µV, so the term was not added. The gap stands in signoff/pending.
      - datasheet table of both; model_thd and thd benches
+   * - R22
+     - Settling figures read as any step's, but the settle bench steps only up; a falling step outside CI
+       settled 0.064 against 0.019 mV at ss_cold.
+     - overstated figure
+     - Documents say the step rises; no falling step runs.
+     - settle bench
    * - EB-6
      - A capacitor from enb to vdd lifts enb only at the bench's ramp rate, 36 pA on a 1 ms soft start against
        nanoamps of leakage in the undefined logic.

@@ -85,6 +85,9 @@ the faults, while a crossings run of three benches at two crossings shared the m
 | junction_forward | ≤ 0.3 | V | 0.2205 | 0.2543 | 0.2484 | met (extracted core) |
 | junction_forward_slow | ≤ 0.3 | V | 0.1611 | 0.1703 | 0.02773 | met (extracted core) |
 
+The settling, model_agreement and model_settling figures are of one step, which rises from 0.4 to 1.2 V. The
+settle bench runs no falling step, and neither does the model_settle bench.
+
 The noise figure is an estimate from .noise in hold plus the noise of the charge that S2 leaves on the plate in
 track, since ngspice has no periodic noise analysis and its devices are silent in transient. It is the worst of
 trim codes 0, +15 and −15, and code −15 is the noisiest at every corner. The trim rows are the worst of 30 fixed-seed
@@ -227,7 +230,7 @@ CI run of commit aca3541.
 | bench | form | measures | runs | time, s |
 |---|---|---|---|---|
 | function | deck | 8-level staircase at 2 MS/s, held value less the mid-level offset against the input | 3 | 83 |
-| settle | deck | 0.8 V step held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain | 3 | 233 |
+| settle | deck | 0.8 V step rising from 0.4 to 1.2 V, held by a copy at 2 MS/s and a copy at 0.5 MS/s, and static gain; no falling step is run | 3 | 233 |
 | thd | deck and post | 64 held samples of 0.8 Vpp at 968.75 kHz, harmonics 2 to 10 folded | 3 | 512 |
 | feedthrough | deck and post | the same tone with the clock stopped in hold, output tone against input tone, droop removed | 1 | 18 |
 | trim | command | production trim of each sample at 27 °C and 1.8 V, then offset and adjacent-code steps at the corner | 90 | 7019 |
@@ -318,8 +321,8 @@ parameters at a corner are fitted by `python3 -m ebesh.model` from simulations o
 sampling network alone (phase generator and extracted core) for the time constant and pedestal at five levels, the
 op-amp with its trim DAC and bias in the hold configuration for gain, slew, hold time constant and tail, and the
 macro at its input's mid-level for the offset of every code. The model_settle bench compares the model with the
-transistors on the settling error of the step row, and model_thd runs it on a 1024-point record of 497 cycles. The
-datasheet describes the fits.
+transistors on the settling error of the step row, which rises from 0.4 to 1.2 V (no falling step is run), and
+model_thd runs it on a 1024-point record of 497 cycles. The datasheet describes the fits.
 
 ## Trim register
 

@@ -218,6 +218,9 @@ and the coupling row) ended SIGNOFF PASS.
 | junction_forward | ≤ 0.3 | V | 0.2205 | 0.2543 | 0.2484 | met (extracted core) |
 | junction_forward_slow | ≤ 0.3 | V | 0.1611 | 0.1703 | 0.02773 | met (extracted core) |
 
+The settling, model_agreement and model_settling figures are of one step, which rises from 0.4 to 1.2 V. The
+settle bench runs no falling step, and neither does the model_settle bench.
+
 The noise row is an estimate from .noise and kT/C, taken at the worst of trim codes 0, +15 and −15 (see Noise). THD is
 −88.4, −86.7 and −88.7 dBc at tt, ss_cold and ff_hot, with HD2 dominant (−89.0, −87.8 and −89.1 dBc), and the
 project row thd_target holds it to −80 dBc at every corner. The model's THD on its 1024-point record is given beside
@@ -428,16 +431,19 @@ each corner, fitted from the extracted core and the schematics of the other bloc
 
 The pedestal includes the injection of S2, S3 and S5 and is taken out again at vcm, where the offset of each code
 already holds it. The static gain is that of the op-amp's loop with Cs, and the gain error of the settle row
-(−0.068 to −0.088 %) comes mostly from the slope of the pedestal. In the same run the model's settling error was
-0.046, 0.007 and 0.055 mV at tt, ss_cold and ff_hot, against 0.049, 0.005 and 0.027 mV for the transistors, and the
-model's THD on its 1024-point record was −85.8, −80.0 and −86.0 dBc (model_thd bench).
+(−0.068 to −0.088 %) comes mostly from the slope of the pedestal. In the same run the model's settling error on the
+rising step of the settling row was 0.046, 0.007 and 0.055 mV at tt, ss_cold and ff_hot, against 0.049, 0.005 and
+0.027 mV for the transistors, and the model's THD on its 1024-point record was −85.8, −80.0 and −86.0 dBc (model_thd
+bench).
 
-The model_settle bench fits the parameters, runs the model on the step of the settling row (a copy at 2 MS/s and a
-copy at 0.5 MS/s), runs the transistor deck of that row itself, and prints the difference of the two settling
-errors (row model_agreement) and the model's own error (project row model_settling). The model_thd bench fits the
-parameters again and runs the model on a coherent record of 1024 samples of a 0.8 Vpp tone of 497 cycles
-(970.703 kHz). The 968.75 kHz tone of the thd row would be 496 cycles, which shares the factor 16 with 1024, so the
-record would repeat every 64 points and its harmonics would fold onto each other.
+The model_settle bench fits the parameters, runs the model on the step of the settling row, which rises from 0.4 to
+1.2 V (a copy at 2 MS/s and a copy at 0.5 MS/s), runs the transistor deck of that row itself, and prints the
+difference of the two settling errors (row model_agreement) and the model's own error (project row
+model_settling). No falling step is run for either row, though the fits give a falling step about twice the tail
+share of a rising one (table above). The model_thd bench fits the parameters again and runs the model on a coherent
+record of 1024 samples of a 0.8 Vpp tone of 497 cycles (970.703 kHz). The 968.75 kHz tone of the thd row would be
+496 cycles, which shares the factor 16 with 1024, so the record would repeat every 64 points and its harmonics would
+fold onto each other.
 
 ## Sampling switch on-resistance
 
