@@ -222,8 +222,8 @@ the bench or test that covers each case now, or says that the part is not built 
        fit gives is 0.4 µV, so the term was not added. The gap stands in signoff/pending.
      - datasheet table of both; model_thd and thd benches
    * - R22
-     - Settling figures read as any step's, but the settle bench steps only up; a falling step outside CI
-       settled 0.064 against 0.019 mV at ss_cold.
+     - The settle bench steps only up. A falling step, extracted core of commit 63a2719 outside CI, settled
+       0.064 against 0.019 mV at ss_cold.
      - overstated figure
      - Documents say the step rises; no falling step runs.
      - settle bench

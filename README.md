@@ -321,8 +321,8 @@ parameters at a corner are fitted by `python3 -m ebesh.model` from simulations o
 sampling network alone (phase generator and extracted core) for the time constant and pedestal at five levels, the
 op-amp with its trim DAC and bias in the hold configuration for gain, slew, hold time constant and tail, and the
 macro at its input's mid-level for the offset of every code. The model_settle bench compares the model with the
-transistors on the settling error of the step row, which rises from 0.4 to 1.2 V (no falling step is run), and
-model_thd runs it on a 1024-point record of 497 cycles. The datasheet describes the fits.
+transistors on the settling error of the step row, and model_thd runs it on a 1024-point record of 497 cycles. The
+datasheet describes the fits.
 
 ## Trim register
 
